@@ -1,0 +1,72 @@
+* First integrator input-referred offset
+
+.param release=0.2u
+
+* supply, bias and references
+vdd vdd 0 {vdd}
+iibias 0 ibias dc 1u
+vrefp_source vrefp_drive 0 0.9
+rrefp vrefp_drive vrefp 100
+vrefn_source vrefn_drive 0 0.3
+rrefn vrefn_drive vrefn 100
+
+* zero differential input through 1 kOhm
+vinp_source inp_drive 0 0.6
+rinp inp_drive inp 1k
+vinn_source inn_drive 0 0.6
+rinn inn_drive inn 1k
+
+* clock held high from the release, and reset released on the rising edge
+vclk_source clk_drive 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
+rclk clk_drive clk 100
+vreset_source reset_drive 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
+rreset reset_drive reset 100
+vd_source d_drive 0 {vdd}
+rd d_drive d 100
+vdb_source db_drive 0 0
+rdb db_drive db 100
+
+* blocks as the modulator wires them
+xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
+xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
+xselect d db p2d rp rpb rn rnb vdd 0 reference_select
+xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
++ bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
+xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
++ bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
+xcomparator x2p x2n latch dq dqb vdd 0 comparator
+
+* wire loads of the modulator top level
+XCWP1 p1 0 cparasitic c=100f
+XCWP1B p1b 0 cparasitic c=100f
+XCWP1D p1d 0 cparasitic c=100f
+XCWP1DB p1db 0 cparasitic c=100f
+XCWP2 p2 0 cparasitic c=100f
+XCWP2B p2b 0 cparasitic c=100f
+XCWP2D p2d 0 cparasitic c=100f
+XCWP2DB p2db 0 cparasitic c=100f
+XCWRP rp 0 cparasitic c=60f
+XCWRPB rpb 0 cparasitic c=60f
+XCWRN rn 0 cparasitic c=60f
+XCWRNB rnb 0 cparasitic c=60f
+XCWX1P x1p 0 cparasitic c=30f
+XCWX1N x1n 0 cparasitic c=30f
+XCWX2P x2p 0 cparasitic c=20f
+XCWX2N x2n 0 cparasitic c=20f
+XCWD dq 0 cparasitic c=100f
+
+.tran 1n 0.8u 0 20n
+
+.control
+save v(xfirst.sum_p) v(xfirst.sum_n)
+run
+
+* differential summing node once the loop has settled in phase 1
+* The summing nodes sit at the input-referred offset, which Cs1 carries into every integration.
+let summing_node = v(xfirst.sum_p) - v(xfirst.sum_n)
+meas tran offset_v avg summing_node from=0.7u to=0.8u
+let offset_mv = 1000*offset_v
+print offset_mv
+.endc
+
+.end

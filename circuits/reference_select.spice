@@ -1,0 +1,39 @@
+* Reference select
+
+* two-input NAND
+.subckt reference_select_nand a b y vdd vss wn=2u wp=3u
+XMNA y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMPA y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends reference_select_nand
+
+* two-input NOR
+.subckt reference_select_nor a b y vdd vss wn=1.5u wp=4u
+XMNA y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMPA mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends reference_select_nor
+
+.subckt reference_select d db p2d rp rpb rn rnb vdd vss
+
+* local complement of p2d
+* only two gate inputs ride on it, so its edge is much faster than the outputs
+XMN p2dn p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP p2dn p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCW1 p2dn vss cparasitic c=2f
+
+* complements of the selects, one gate from p2d
+* the parallel PMOS turn the PMOS switches off, so they are the wide ones
+* series NMOS 2u each turn the switches on, where speed only lengthens the gap
+XGPB d p2d rpb vdd vss reference_select_nand wn=2u wp=3u
+XGNB db p2d rnb vdd vss reference_select_nand wn=2u wp=3u
+
+* selects, one gate from the local complement
+* the parallel NMOS turn the NMOS switches off and are sized for 0.3 pF
+* series PMOS 4u each turn the switches on, where speed only lengthens the gap
+XGP db p2dn rp vdd vss reference_select_nor wn=1.5u wp=4u
+XGN d p2dn rn vdd vss reference_select_nor wn=1.5u wp=4u
+
+.ends reference_select

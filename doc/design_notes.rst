@@ -1,0 +1,214 @@
+Design notes
+============
+
+These notes keep each design failure met while the circuits were brought up,
+with its cause and its fix. Figures come from schematic simulations with
+``signoff sim`` unless a note says otherwise.
+
+OTA and bias
+------------
+
+NMOS current depends on finger width
+   In the kit's model the weak-inversion current per micrometre of an NMOS
+   depends on its finger width. A 16 um single finger carried 1.7 times the
+   current of the 4 um replica in the bias block. Every device that must
+   match now uses the replica's finger (4 um for the NMOS inputs, 3 um for
+   the NMOS cascodes) with several fingers, and its junction areas follow the
+   kit's formulas for that finger count.
+
+Wide PMOS fingers lose current
+   A 34 um single-finger PMOS input carried a tenth of the current of its
+   replica. The PMOS devices now use 8.5 um fingers.
+
+Stacked PMOS diodes left no headroom
+   Two stacked PMOS master diodes left 0.09 V for the NMOS output branch at
+   slow_cold, and the bias currents ran 16 % low. A single PMOS diode is used,
+   and the PMOS cascodes take their bias from the NMOS side, so no loop forms.
+
+Reset moved VCM
+   In reset both integrators tie every OTA output to VCM. The common-mode
+   error current of the OTAs, up to about 1 uA at slow_cold, flowed into the
+   200 kOhm divider and held VCM 58 mV high. A two-stage Miller follower now
+   drives VCM. A five-transistor follower only reached 1/gm (15 to 20 kOhm),
+   and an NMOS output stage pushed the first stage into triode, so the
+   follower has a PMOS common-source output stage.
+
+Transmission gates as repeated units
+   The first cut built every wide switch from repeated one-unit transmission
+   gates, which made the whole modulator about 930 PSP devices. The
+   transmission gate now takes a ``units`` width parameter. Because it is a
+   width and not a multiplier, each device keeps one mismatch draw of its
+   whole area. A four-unit input switch has 18 kOhm at 0.54 V and slow_cold
+   (``switch_resistance``), against 31 kOhm for four repeated units, because
+   narrow devices lose more threshold.
+
+Common mode and start-up
+------------------------
+
+Output common mode ran away after the release
+   The first start-up runs (supply ramp, release, ten cycles) left the
+   second integrator's output common mode 14.9 mV from VCM at typical,
+   42.7 mV at slow_hot and 69.5 mV at fast_hot, against 20 mV. Its OTA gates
+   crept up by about 2.3 mV a cycle, and the CMFB control node fell until
+   the sinks cut off. Larger CMFB capacitors (0.25 pF for both the sensing
+   and the refresh pair, from 0.1 and 0.05 pF) only brought fast_hot from
+   106 to 69 mV. There were four causes, and each has its fix:
+
+   * The p+ diffusions of an off PMOS leak from the n-well into a floating
+     node that sits low, about 0.5 nA a terminal of a unit switch at 0.2 V
+     and fast_hot, and the PMOS hardly conducts there anyway. Switches on
+     the summing nodes, the NMOS gate side of the level shifts and the CMFB
+     control node are NMOS alone (``transmission_gate_nmos``).
+   * A switched-capacitor CMFB has no gain of its own, so an error current
+     at the outputs moves the output common mode by that current over the
+     sink transconductance. The NMOS mirrors went from the plan's 0.75 to
+     0.5, so the CMFB-driven sinks carry half of the PMOS current and have
+     twice the transconductance. The mirror devices went from L = 1.5 um to
+     4.5 um, because with the diode at its own Vgs and the outputs at 0.2 V
+     the ratio moved by +8 % at fast_hot and -11 % at slow_cold. A 0.5 pF
+     capacitor on the first integrator's control node holds the
+     common-mode crossover near 6 MHz at slow_cold with the stronger sinks.
+   * The comparator's precharge kicked x2 by about 150 mV of common mode at
+     fast_hot, a few ns before the second integrator's phase-1 refresh
+     opened. Its CMFB now runs on swapped phases, so the refresh opens when
+     phase 2 falls, before the latch clock rises, and 1 pF on each output
+     holds the kick down.
+   * With the reference capacitors' bottom plates tied to VCM in phase 1,
+     Cb2 held the summing nodes Cb2/(Ca2 + Cb2)*(0.6 V - VDD/2) off VCMI.
+     The two plates are now joined in phase 1 and take the reference
+     mid-point, which moves the same differential charge.
+
+   The second integrator's level shifts also went from 1 pF to 2 pF of C_LS
+   a gate, because the OTA's own 1 pF on each gate let a summing-node step
+   leave a tenth of itself on the gate.
+
+VCM buffer in reset
+   The VCM tap was taken from the VCMI divider, so it followed VCMI, and in
+   reset VCMI follows VCM through the integrators' Ci: a positive loop
+   around the buffer. The tap now has its own divider. The OTAs in reset
+   source about 3 uA into VCM during the supply ramp at slow_cold; with a
+   3 uA sink VCM was still 80 mV high at the release, and 4.5 uA gave
+   51 mV, so the buffer sinks up to 6 uA. In reset the reset switches hang
+   both integrators' Ci on VCM, which brought the output pole down near the
+   crossover. The Miller capacitor is 4 pF with 25 kOhm, three times 1/gm
+   of the output device, for a zero near 2 MHz (``vcm_buffer_loop``).
+
+Loop and step benches
+---------------------
+
+DC gain from a held tone
+   The plan measured DC gain from a 1 kHz tone with the switches held in
+   phase 2. At 125 C switch leakage moves the floating CMFB node by about
+   2 V/ms, so a 1 ms hold collapses the output common mode (fast_hot read
+   -6 dB). The bench now applies a 0.3 V differential step at the loop break
+   in held phase 2 and averages the summing node 0.35 us after each ramp,
+   with the averages placed to cancel drift. At typical this gives 61.07 dB,
+   against 61.15 dB from a real 1 kHz run. The first settle times were too
+   short at slow_hot (60 uV of baseline error), hence the 0.35 us.
+
+Multitone crest factor
+   Tones injected in phase had a crest factor of 7, and a 4 uA common-mode
+   current tone clipped the 1 uA CMFB sinks. The fit residual then exceeded
+   the 2 MHz tone. The tones now have spread phases, and the common-mode
+   current tone is 1 uA.
+
+Clock generator and comparator
+------------------------------
+
+Clock generator operating point
+   While gmin stepping still held the inverted clock low, the NOR pair acted
+   as a latch and the operating point failed at slow_cold with every node at
+   NaN. A ``.nodeset`` of the phase 2 state inside the block fixed it.
+
+Comparator kept its decision
+   The NAND SR latch loaded the two StrongARM outputs differently depending
+   on the stored state, so the comparator held its last decision against
+   +-1 mV at every corner. Minimum inverters now sit between the latch nodes
+   and the SR latch.
+
+SR latch started metastable
+   The SR latch started with both outputs near 0.55 V, which drove d and db
+   both low and would have turned rp and rn on together in the first
+   phase 2. A ``.nodeset`` is lost in gmin stepping, so the block holds
+   ``.ic v(q)=0`` (d starts low).
+
+Comparator offset
+   With a 4u/0.5u input pair and minimum latch devices the offset was 7 mV
+   sigma. With 16u/1u inputs and 2u/0.5u latch devices it is 2.6 mV at
+   typical, 2.25 mV at slow_cold and 3.1 mV at fast_hot, from 20 mismatch
+   samples of a ramp bench with 1 mV resolution.
+
+Delay elements threw their outputs past the rails
+   The whole modulator stopped with 'timestep too small' about 11 ns after a
+   rising clock edge, tens of cycles into a run (117 us at typical). ngspice
+   named unrelated nodes. The long-channel inverters of the non-overlap delays
+   drove nodes that held little but the Miller capacitance of their own long
+   gates, so a fast input edge threw the output 135 mV past the supply. Each
+   delay stage now loads a 20 fF MIM capacitor, and L went from 2.5 um to
+   2 um to keep the delay (6.2 ns an element at typical, ``clock_timing``).
+
+Whole modulator
+---------------
+
+Operating point of the whole modulator
+   At slow_cold the operating point met a singular matrix at the internal
+   nodes of switches that were off, and fell back to a transient operating
+   point. The long runs set ``rshunt=1e12``, 1 TOhm on every node, a
+   thousandth of the switch leakage at 125 C.
+
+Long runs stopped with 'timestep too small'
+   The 200-cycle runs stopped at phase edges, from a few to a few hundred
+   cycles in, with 'timestep too small' and 'trouble with node ibias'. With
+   ``set ngdebug`` every node read NaN, and ibias is only the first node that
+   a current source feeds. ngspice hands the OSDI models the last Newton
+   iterate of a failed step instead of the last accepted point, so once one
+   iterate at an edge turns NaN, every shorter retry starts from NaN. One
+   case (typical, xin = -0.5, 15.013 us) stopped at the same instant with
+   KLU off, with ten Newton iterations instead of 100, with a larger gmin,
+   and with every rppd replaced by an ideal resistor of its operating value.
+   Neither the solver nor the resistor model is the cause. A DC sweep of one
+   PSP device returns NaN near 1e6 V of drain bias, which a wild iterate on
+   a node with little capacitance can reach.
+
+   ``cshunt`` places a capacitor on every circuit node and damps such
+   iterates. With 1 fF the first four failing cases ran through, but after
+   the integrator changes two of five runs stopped again. With 10 fF typical
+   xin = -0.5 stopped at 27.0 us and slow_hot xin = -0.5 at 87.0 us. The
+   table gives the typical xin = -0.5 run with other settings, each from a
+   ``signoff sim`` run of the modulator bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - Typical, xin = -0.5
+        - Points a period
+      * - Gear, 10 fF, trtol 7
+        - ran through
+        - 361
+      * - Gear, 10 fF, breakpoints 8 ns apart after each clock edge
+        - ran through
+        - 356
+      * - Gear, 3 fF
+        - ran through
+        - 259
+      * - Gear, 10 fF, ten Newton iterations
+        - stopped at 27.0 us
+        - 
+      * - Gear, 20 fF
+        - stopped at 119.0 us
+        - 
+      * - Trapezoidal, 10 fF
+        - ran through
+        - 181
+
+   Trapezoidal integration with 10 fF also ran typical xin = 0 and 0.5 and
+   slow_hot xin = -0.5 through, and stopped slow_cold xin = 0 at 381 us. Gear
+   with 3 fF stopped slow_cold xin = 0 at 307 us and slow_hot xin = -0.5 at
+   171 us. The long runs use trapezoidal integration with 10 fF. Its power
+   reads 2 to 3 % above Gear's (81.0 against 78.8 uW at typical, xin = 0).
+   The runs that still stop keep their rows open in ``signoff/pending``.
+
+Time points and CPU time of the long run
+   On 20 cycles at slow_cold the modulator takes 183 accepted points a
+   period (``modulator_points``, 4295 points), against the limit of 300.
