@@ -18,6 +18,7 @@ vreset_source reset_drive 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
 save v(dout) v(vdd) i(vdd) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source) v(ibias)
 save v(xin_value) v(cycles_value) v(release_value) v(period_value)
 run
+rusage all
 
 * read back the run's constants
 let xin = v(xin_value)[0]

@@ -172,7 +172,7 @@ Long runs stopped with 'timestep too small'
 
    ``cshunt`` places a capacitor on every circuit node and damps such
    iterates. With 1 fF the first four failing cases ran through, but after
-   the integrator changes two of five runs stopped again. With 10 fF typical
+   the integrator changes typical xin = -0.5 stopped at 15.0 us. With 10 fF typical
    xin = -0.5 stopped at 27.0 us and slow_hot xin = -0.5 at 87.0 us. The
    table gives the typical xin = -0.5 run with other settings, each from a
    ``signoff sim`` run of the modulator bench.
@@ -207,7 +207,9 @@ Long runs stopped with 'timestep too small'
    with 3 fF stopped slow_cold xin = 0 at 307 us and slow_hot xin = -0.5 at
    171 us. The long runs use trapezoidal integration with 10 fF. Its power
    reads 2 to 3 % above Gear's (81.0 against 78.8 uW at typical, xin = 0).
-   The runs that still stop keep their rows open in ``signoff/pending``.
+   In CI three of the twelve runs still stop (slow_cold xin = 0 and 0.5,
+   fast_hot xin = -0.5), and the ``density`` row stays open in
+   ``signoff/pending``. The attempts are kept in ``doc/attempts``.
 
 Time points and CPU time of the long run
    On 20 cycles at slow_cold the modulator takes 183 accepted points a

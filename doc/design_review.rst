@@ -23,8 +23,8 @@ the right names the row, bench or test that now covers each case.
      - serious
      - Cr = 2 pF and C_LS = 4 pF per gate, and a budget line of 3.0e-11 V2.
        The model is to take Cr and C_LS from the netlist.
-     - The error model, which is not built yet (listed in
-       ``signoff/pending``), and the ``sndr`` row.
+     - The error model, which comes later and is listed in
+       ``signoff/pending``, and the ``sndr`` row.
    * - 2
      - OTA noise was referred to the gates. Through the level shift
        (a = 0.8) the summing node sees 1.56 times more, and the mirrors add
@@ -33,7 +33,8 @@ the right names the row, bench or test that now covers each case.
      - Noise is budgeted at the summing node, ``.noise`` is divided by a2
        with the mirrors included, and the input devices are about 100 um2
        (NMOS) and 140 um2 (PMOS).
-     - The error model, which is not built yet, and the ``sndr`` row.
+     - The error model, which comes later and is listed in
+       ``signoff/pending``, and the ``sndr`` row.
    * - 3
      - Settling assumed 0.5 pF at the summing node and no attenuation. With
        1.3 pF and a = 0.8 at 100 uS, 0.1 % takes 334 ns against 300 ns.
@@ -47,8 +48,9 @@ the right names the row, bench or test that now covers each case.
      - serious
      - At most 300 points a period, measured on 20 cycles at slow_cold
        before the first long run.
-     - ``modulator_points`` bench, with the figures in the design notes, and
-       the CI wall time in the README.
+     - ``points_per_period`` row on the ``modulator_points`` bench, the points
+       a period that every long run prints, and the CI wall time in the
+       README.
    * - 5
      - With double balancing the CMFB had no current to control, so the
        output common mode was set by mismatch.

@@ -13,6 +13,12 @@ inshore-gauge is a second-order, one-bit, discrete-time sigma-delta modulator on
  IBIAS ─► bias: replica gate references, cascode biases, VCM buffer and VCMI (rppd divider)
 ```
 
+## Status
+
+Every block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. Nothing is drawn yet. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open. The sign-off ends in SIGNOFF OPEN until that list is empty.
+
+## Results
+
 RESULTS_TABLE
 
 ## Tools
