@@ -214,3 +214,6 @@ Long runs stopped with 'timestep too small'
 Time points and CPU time of the long run
    On 20 cycles at slow_cold the modulator takes 183 accepted points a
    period (``modulator_points``, 4295 points), against the limit of 300.
+   In the CI run of ``signoff run`` the 200-cycle runs took 171 to 184
+   points a period and 7.0 to 8.7 minutes of ngspice analysis time each
+   (``rusage``), on one thread, with eight runs sharing eight cores.
