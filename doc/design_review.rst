@@ -100,7 +100,7 @@ the right names the row, bench or test that now covers each case.
        next stage connected, and report the lower margin. The case held:
        the first integrator's differential loop crosses over at about
        13.5 MHz in phase 1 against 8 MHz in phase 2 at typical, and phase 1
-       gives the lower margin.
+       gives the lower margin (74.4 against 82.6 deg in the CI run, schematic).
      - ``phase_margin``, ``cm_phase_margin``, ``second_phase_margin`` and
        ``second_cm_phase_margin`` rows, and the project's rows on phase 1
        alone (``phase1_margin``, ``phase1_cm_margin``,
