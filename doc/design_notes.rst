@@ -186,7 +186,7 @@ Long runs stopped with 'timestep too small'
       * - Gear, 10 fF, trtol 7
         - ran through
         - 361
-      * - Gear, 10 fF, breakpoints 8 ns apart after each clock edge
+      * - Gear, 10 fF, breakpoints every 4 ns for 32 ns after each clock edge
         - ran through
         - 356
       * - Gear, 3 fF
@@ -214,6 +214,7 @@ Long runs stopped with 'timestep too small'
 Time points and CPU time of the long run
    On 20 cycles at slow_cold the modulator takes 183 accepted points a
    period (``modulator_points``, 4295 points), against the limit of 300.
-   In the CI run of ``signoff run`` the 200-cycle runs took 171 to 184
-   points a period and 7.0 to 8.7 minutes of ngspice analysis time each
-   (``rusage``), on one thread, with eight runs sharing eight cores.
+   In the CI run of ``signoff run`` the nine 200-cycle runs that ran
+   through took 171 to 183 points a period and 7.3 to 8.7 minutes of ngspice
+   analysis time each (``rusage``), on one thread, with eight runs sharing
+   eight cores.
