@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test signoff pytest points clean
+.PHONY: setup run test signoff pytest points crossings clean
 
 setup: $(ENV)/.done
 
@@ -43,5 +43,9 @@ test: setup
 points: setup
 	signoff sim $(CONFIG) modulator_points --corner slow_cold --out build/points -j 1
 
+# Leaf benches at the crossings of supply, temperature and corners, outside CI
+crossings: setup
+	crossings/run.sh $(JOBS)
+
 clean:
-	rm -rf build/signoff build/run build/points
+	rm -rf build/signoff build/run build/points build/crossings
