@@ -12,8 +12,6 @@
 * sampling capacitor, p side
 * one 2.5 pF unit, the unit of the integrating capacitor too
 XCSP top_p bottom_p cap_cmim w=40.82u l=40.82u
-XCWP1 top_p vss cparasitic c=10f
-XCWP2 bottom_p vss cparasitic c=40f
 
 * top-plate switches, p side
 * NMOS alone at VCMI, 3 kOhm a unit at slow_cold, four units toward the summing node
@@ -34,8 +32,6 @@ XCIP2 sum_p out_p cap_cmim w=40.82u l=40.82u
 XCIP3 sum_p out_p cap_cmim w=40.82u l=40.82u
 XCIP4 sum_p out_p cap_cmim w=40.82u l=40.82u
 XCIP5 sum_p out_p cap_cmim w=40.82u l=40.82u
-XCWP3 sum_p vss cparasitic c=30f
-XCWP4 out_p vss cparasitic c=110f
 
 * reset, p side
 XRSP sum_p vcmi rst rstb vdd vss transmission_gate_nmos
@@ -43,8 +39,6 @@ XROP out_p vcm rst rstb vdd vss transmission_gate
 
 * sampling capacitor, n side
 XCSN top_n bottom_n cap_cmim w=40.82u l=40.82u
-XCWN1 top_n vss cparasitic c=10f
-XCWN2 bottom_n vss cparasitic c=40f
 
 * top-plate switches, n side
 XSTN top_n vcmi p1 p1b vdd vss transmission_gate_nmos
@@ -61,8 +55,6 @@ XCIN2 sum_n out_n cap_cmim w=40.82u l=40.82u
 XCIN3 sum_n out_n cap_cmim w=40.82u l=40.82u
 XCIN4 sum_n out_n cap_cmim w=40.82u l=40.82u
 XCIN5 sum_n out_n cap_cmim w=40.82u l=40.82u
-XCWN3 sum_n vss cparasitic c=30f
-XCWN4 out_n vss cparasitic c=110f
 
 * reset, n side
 XRSN sum_n vcmi rst rstb vdd vss transmission_gate_nmos
