@@ -5,6 +5,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CONFIG := signoff/modulator.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ENV := build/env
 PYTHON := $(ENV)/bin/python
 JOBS ?= $(shell nproc)
@@ -14,7 +16,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test signoff pytest points clean
+.PHONY: setup layout picture run test signoff pytest points clean
 
 setup: $(ENV)/.done
 
@@ -23,25 +25,48 @@ $(ENV)/.done: requirements.txt
 	$(ENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Drawn first integrator, and its schematic for LVS without the estimated wire loads
+layout: build/gds/first_integrator.gds build/lvs/first_integrator.spice
+
+# The GDS is drawn on every call, because a planted fault patches the script in a copy whose
+# file times can't be trusted.
+build/gds/first_integrator.gds: layout/first_integrator.py FORCE
+	$(KLAYOUT) -r layout/first_integrator.py
+
+build/lvs/first_integrator.spice: layout/lvs_schematic.py circuits/first_integrator.spice circuits/transmission_gate.spice circuits/ota.spice circuits/level_shift.spice circuits/cmfb.spice
+	/usr/bin/python3 layout/lvs_schematic.py circuits/first_integrator.spice $@
+
+# Picture of the drawn first integrator for the README
+picture: doc/first_integrator_layout.png
+
+doc/first_integrator_layout.png: layout/plot_layout.py build/gds/first_integrator.gds
+	$(KLAYOUT) -rd gds=build/gds/first_integrator.gds -rd png=$@ -r layout/plot_layout.py
+
 # Modulator at the typical corner, printing its densities
 run: setup
 	signoff sim $(CONFIG) modulator --corner typical --out build/run -j $(JOBS)
 
-# Everything that CI judges
-test: setup
+# Everything that CI judges, every configuration in signoff/
+test: setup layout
 	status=0
-	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log || status=$$?
+	for config in $(CONFIGS); do
+	  name=$$(basename $$config .toml)
+	  echo "Signing off $$config"
+	  signoff run $$config -j $(JOBS) | tee build/signoff-$$name.log || true
+	  verdict=$$(tail -n 1 build/signoff-$$name.log)
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config failed: $$verdict"; status=1 ;; esac
+	done
 	$(PYTHON) -m pytest -v tests || status=1
 	echo "Open items (signoff/pending):"
 	cat signoff/pending
-	verdict=$$(tail -n 1 build/signoff.log)
-	echo "$$verdict"
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac
+	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done
 	exit $$status
 
 # Time points a period on 20 cycles at slow_cold
 points: setup
 	signoff sim $(CONFIG) modulator_points --corner slow_cold --out build/points -j 1
 
+FORCE:
+
 clean:
-	rm -rf build/signoff build/run build/points
+	rm -rf build/signoff build/run build/points build/gds build/lvs

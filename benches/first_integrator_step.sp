@@ -5,7 +5,7 @@
 .param edge=2n
 .param gap=10n
 .param phase2_start={start + period/2 + 1n}
-.param phase2_end={start + period}
+.param phase2_end={start + period - 3*gap}
 
 * supply, and the bias block's levels at this corner through resistors
 vdd vdd 0 {vdd}
@@ -89,6 +89,7 @@ ccwn x1n 0 30f
 vstart_value start_value 0 {phase2_start}
 vend_value end_value 0 {phase2_end}
 
+* the run stops before phase 2 ends, so the measured end is the settled value
 .tran 1n {phase2_end} 0 10n
 
 .control
@@ -99,7 +100,7 @@ let start = v(start_value)[0]
 let end = v(end_value)[0]
 let settle = start + 300n
 
-* differential output at the start, 300 ns in and the end of phase 2
+* differential output at the start, 300 ns in and just before the end of phase 2
 let output = v(x1p) - v(x1n)
 meas tran output_start find output at=$&start
 meas tran output_settle find output at=$&settle
