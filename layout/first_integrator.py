@@ -136,6 +136,13 @@ PORTS = ["inp", "inn", "vrefp", "vrefn", "ota_p", "ota_n", "out_p", "out_n",
          "vcm", "vcmi", "vdd", "vss"]
 PROBED = ["sum_p", "sum_n", "bottom_p", "bottom_n"]
 
+# nets that carry no signal, and the few signal nets whose names end otherwise
+QUIET = ["vss", "vdd", "vcm", "vcmi", "bias_n", "bias_p", "bias_cm", "cascode_n", "cascode_p",
+         "vrefp", "vrefn", "control", "cm_top"]
+SPACED = ("sum_", "out_", "ota_", "ngate_", "pgate_", "top_", "bottom_")
+SIDE_P = ["inp", "refresh_np", "refresh_pp", "ndp", "nmp", "pdp", "pmp", "pop", "nop", "nsp"]
+SIDE_N = ["inn", "refresh_nn", "refresh_pn", "ndn", "nmn", "pdn", "pmn", "pon", "non", "nsn"]
+
 # geometry, in um
 TRACK_PITCH = 0.42
 STRAP_CLEAR = 0.45     # least distance between strap centres
@@ -494,6 +501,35 @@ def draw_cmfb(x0, y0, line_bottom):
     return right + UNIT_CF + 1.2
 
 
+def track_order(nets):
+    """Tracks of one half: the p side, the quiet nets and clocks, then the n side mirrored.
+
+    The p and n nets of a pair lie apart, because a capacitance between them counts twice
+    for the differential signal. The nets of the integrating loop have an empty track beside them.
+    """
+    quiet = [net for net in QUIET if net in nets]
+    clocks = [net for net in nets if net not in QUIET and not net.endswith(("_p", "_n"))
+              and net not in SIDE_P and net not in SIDE_N]
+    side_p = sorted(net for net in nets if (net.endswith("_p") or net in SIDE_P) and net not in quiet)
+    side_n = [mirror(net) for net in side_p if mirror(net) in nets]
+    side_n += sorted(net for net in nets if (net.endswith("_n") or net in SIDE_N) and net not in quiet
+                     and net not in side_n)
+    order = []
+    for net in side_p:
+        order += [net, None] if net.startswith(SPACED) else [net]
+    order += quiet[:len(quiet) // 2] + clocks + quiet[len(quiet) // 2:]
+    for net in reversed(side_n):
+        order += [None, net] if net.startswith(SPACED) else [net]
+    print("tracks:", " ".join(net or "-" for net in order))
+    return order
+
+
+def mirror(net):
+    if net in SIDE_P:
+        return SIDE_N[SIDE_P.index(net)]
+    return net[:-2] + "_n"
+
+
 # floor plan, from the bottom up: amplifier row, channel, switch row, capacitors
 
 devices, inputs = mos_list()
@@ -525,10 +561,12 @@ for size, pair in CM_COLUMN:
 upper_nets = sorted(switch_nets | cap_nets | {"vss", "vdd"})
 
 channel_bottom = ota_y + ota_height + 1.2
-lower_y = {net: channel_bottom + 0.3 + TRACK_PITCH * i for i, net in enumerate(lower_nets)}
-upper_start = channel_bottom + 0.3 + TRACK_PITCH * (len(lower_nets) + 1)
-upper_y = {net: upper_start + TRACK_PITCH * i for i, net in enumerate(upper_nets)}
-channel_top = upper_start + TRACK_PITCH * len(upper_nets) + 0.3
+lower_order = track_order(lower_nets)
+lower_y = {net: channel_bottom + 0.3 + TRACK_PITCH * i for i, net in enumerate(lower_order) if net}
+upper_start = channel_bottom + 0.3 + TRACK_PITCH * (len(lower_order) + 1)
+upper_order = track_order(upper_nets)
+upper_y = {net: upper_start + TRACK_PITCH * i for i, net in enumerate(upper_order) if net}
+channel_top = upper_start + TRACK_PITCH * len(upper_order) + 0.3
 
 # switch row and capacitors; plate lines are laid out first so the row can keep clear of them
 switch_y = channel_top + 1.0
