@@ -218,3 +218,42 @@ Time points and CPU time of the long run
    through took 171 to 183 points a period and 7.3 to 8.7 minutes of ngspice
    analysis time each (``rusage``), on one thread, with eight runs sharing
    eight cores.
+
+First integrator layout
+-----------------------
+
+Floor plan
+   ``layout/first_integrator.py`` places the kit's PCells and draws the
+   wiring. The switches stand in one row and the OTA in another, with one
+   routing channel between them. Each net has one Metal2 track in the
+   channel half of its row, and each terminal is strapped straight to its
+   track on Metal3. The capacitor arrays sit above the switch row and drop
+   their plate lines on Metal4 into the channel. The Cs1 and Ci1 units of
+   both sides form one 4 x 3 array, point-symmetric about its centre, with a
+   ring of dummy units. The dummies are 5 um wide to keep the block under
+   80,000 um2, and each has its plates tied together and to vss. The input
+   fingers of the p and n halves are interleaved in one mirrored sequence,
+   so all four input devices of a type share one centroid. The level-shift
+   capacitors stand above the OTA's input devices.
+
+Magic's junction figures
+   The extracted netlist gives the whole diffusion area and perimeter of a
+   net to one device, often a shorted dummy (for example, 3.1 pF of area on
+   a 0.5 um dummy on ``pgate_p``). The total per net is right, but that
+   device's bulk decides whether the junction goes to vss or vdd, so the p
+   and n sides can differ. You can see this in the figures of the
+   extracted layout, which the layout script does not control.
+
+Adjacent p and n tracks slowed settling
+   The first extraction put the tracks in alphabetical order, so each p net
+   lay beside its n twin over the whole channel. Magic gave 112 fF between
+   ``pgate_p`` and ``pgate_n``, 107 fF between ``out_p`` and ``out_n`` and
+   80 fF between ``sum_p`` and ``sum_n``, which count twice for the
+   differential signal. The ``settling`` row missed at slow_hot with 0.129 %
+   (``integrator_step``, extracted), against 0.0035 % on the schematic.
+   Removing the coupling capacitors of the output, gate or summing nets from
+   the extracted netlist each brought it to 0.04 to 0.075 %. The tracks of a
+   channel half are now ordered p side, quiet nets and clocks, then n side,
+   with an empty track beside every net of the integrating loop. Settling at
+   slow_hot became 0.0086 % on the extracted layout, and the block grew from
+   73,178 to 75,810 um2.

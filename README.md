@@ -13,9 +13,13 @@ inshore-gauge is a second-order, one-bit, discrete-time sigma-delta modulator on
  IBIAS ─► bias: replica gate references, cascode biases, VCM buffer and VCMI (rppd divider)
 ```
 
+The first integrator is drawn (`layout/first_integrator.py`, picture by `make picture`). It takes 348.1 x 217.8 um, and LVS gives its area as 75,810 um2 (`first_integrator.area_um2`), of which the capacitors' plates take about 37,000 um2.
+
+![Layout of the first integrator: the Cs1/Ci1 array with its dummy ring, the level-shift and CMFB capacitors, the switch row, the routing channel and the OTA row](doc/first_integrator_layout.png)
+
 ## Status
 
-Every block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. Nothing is drawn yet. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open. The sign-off ends in SIGNOFF OPEN until that list is empty.
+The first integrator is drawn, and every bench that holds it simulates its extracted layout. Every other block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open. The sign-off ends in SIGNOFF OPEN until that list is empty.
 
 ## Results
 
@@ -69,7 +73,8 @@ The project needs these on the machine:
 |---|---|
 | `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, through `signoff` |
-| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models, PCells and the DRC deck |
+| KLayout | draws the layout from the kit's PCells (`make layout`) |
 | Python 3 with venv, make, patch | post scripts, tests and planted faults |
 
 `make setup` builds a Python environment in `build/env` from `requirements.txt` (numpy, scipy, pytest and matplotlib from PyPI).
@@ -81,13 +86,13 @@ Two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make run` | runs the whole modulator at the typical corner for the three DC inputs and prints its densities |
-| `make test` | runs `signoff run signoff/modulator.toml` whole, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
+| `make test` | draws the layout, then runs `signoff run` whole on every configuration in `signoff/`, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
 
-`make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`. It fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF OPEN while `signoff/pending` holds every open item. On a clean clone with an empty HOME and 8 cores it took 998 s, most of it in the twelve 200-cycle runs of the modulator (about 8 minutes of ngspice analysis time each).
+`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item. Before the first integrator was drawn, on a clean clone with an empty HOME and 8 cores, it took 998 s, most of it in the twelve 200-cycle runs of the modulator (about 8 minutes of ngspice analysis time each).
 
 ## Benches that no row uses
 
@@ -106,6 +111,7 @@ Two commands do all the set-up.
 |---|---|
 | `circuits/` | one SPICE subcircuit a file; `modulator.spice` only wires the leaves |
 | `benches/` | ngspice testbenches and the loop-gain post script |
-| `signoff/` | the configuration, the locked limits and `pending`, the list of open items |
+| `layout/` | the KLayout script that draws the first integrator, its picture script and the LVS schematic writer |
+| `signoff/` | the configurations (`modulator.toml`, and `first_integrator.toml` for the drawn block), the locked limits and `pending`, the list of open items |
 | `tests/` | pytest tests of the post script, and planted faults under `tests/faults/` |
 | `doc/` | design review, design notes, and the records of attempts at missed limits |
