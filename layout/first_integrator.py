@@ -140,6 +140,9 @@ PROBED = ["sum_p", "sum_n", "bottom_p", "bottom_n"]
 QUIET = ["vss", "vdd", "vcm", "vcmi", "bias_n", "bias_p", "bias_cm", "cascode_n", "cascode_p",
          "vrefp", "vrefn", "control", "cm_top"]
 SPACED = ("sum_", "out_", "ota_", "ngate_", "pgate_", "top_", "bottom_")
+# outer tracks first: the outputs lie far from the floating gates, which sit beside the quiet nets
+SIDE_ORDER = ("out_", "ota_", "bottom_", "top_", "inp", "inn", "cm_bottom_", "refresh_", "shared_",
+              "sum_", "pgate_", "ngate_")
 SIDE_P = ["inp", "refresh_np", "refresh_pp", "ndp", "nmp", "pdp", "pmp", "pop", "nop", "nsp"]
 SIDE_N = ["inn", "refresh_nn", "refresh_pn", "ndn", "nmn", "pdn", "pmn", "pon", "non", "nsn"]
 
@@ -510,7 +513,8 @@ def track_order(nets):
     quiet = [net for net in QUIET if net in nets]
     clocks = [net for net in nets if net not in QUIET and not net.endswith(("_p", "_n"))
               and net not in SIDE_P and net not in SIDE_N]
-    side_p = sorted(net for net in nets if (net.endswith("_p") or net in SIDE_P) and net not in quiet)
+    side_p = sorted((net for net in nets if (net.endswith("_p") or net in SIDE_P) and net not in quiet),
+                    key=lambda net: (rank(net), net))
     side_n = [mirror(net) for net in side_p if mirror(net) in nets]
     side_n += sorted(net for net in nets if (net.endswith("_n") or net in SIDE_N) and net not in quiet
                      and net not in side_n)
@@ -522,6 +526,10 @@ def track_order(nets):
         order += [None, net] if net.startswith(SPACED) else [net]
     print("tracks:", " ".join(net or "-" for net in order))
     return order
+
+
+def rank(net):
+    return next((i for i, prefix in enumerate(SIDE_ORDER) if net.startswith(prefix)), len(SIDE_ORDER) // 2)
 
 
 def mirror(net):
