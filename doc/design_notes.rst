@@ -257,3 +257,14 @@ Adjacent p and n tracks slowed settling
    with an empty track beside every net of the integrating loop. Settling at
    slow_hot became 0.0086 % on the extracted layout, and the block grew from
    73,178 to 75,810 um2.
+
+Outputs beside the floating gates lowered the DC gain
+   With the p and n sides apart, each side's tracks were still in
+   alphabetical order, so ``out_p`` lay two tracks from ``ngate_p`` and
+   ``pgate_p``. The ``dc_gain`` step in ``integrator_loop`` moves the
+   outputs, and the coupling to the floating OTA gates adds a feedback path
+   that bypasses the summing node. The measured DC gain fell to 52.96 dB at
+   fast_hot (56.0 dB at typical), against 57.1 to 62.8 dB on the schematic.
+   The outputs now take the outer tracks of each side and the gates lie next
+   to the quiet nets, which gave 56.77 dB at fast_hot.
+
