@@ -1,10 +1,4 @@
 # First integrator layout
-#
-# Devices stand in two rows with one routing channel between them: the switch row above the
-# channel straps down into its upper tracks, and the amplifier row below straps up into the
-# lower tracks. Capacitor arrays sit above the switch row and drop their plate lines on
-# Metal4 straight down into the channel. A net used on both sides of the channel is joined
-# by a trunk at its right end.
 
 import os
 import pya
@@ -168,7 +162,7 @@ ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
 NWELL, PSD = layer(31), layer(14)
 METAL = {1: layer(8), 2: layer(10), 3: layer(30), 4: layer(50), 5: layer(67), 6: layer(126)}
 VIA = {1: layer(19), 2: layer(29), 3: layer(49), 4: layer(66), 5: layer(125)}
-LABEL = {2: layer(10, 25), 4: layer(50, 25)}
+LABEL = layer(10, 25)
 
 
 def um(value):
@@ -387,7 +381,7 @@ def top_plate(cell, x, y):
     return (plate.left / 1000 + dx, plate.bottom / 1000 + dy, plate.right / 1000 + dx, plate.top / 1000 + dy)
 
 
-def draw_column(units, x_gap, y0, row_pitch, line_bottom):
+def draw_column(units, x_gap, y0, row_pitch):
     """One column of units with its gap of lines on the left; units are (size, (top, bottom))."""
     bottoms = []
     tops = []
@@ -451,8 +445,8 @@ def draw_dummy(size_x, size_y, x, y, tab):
     square(VIA[5], vx, vy, 0.42)
 
 
-def draw_cs_ci(x0, y0, line_bottom):
-    """Cs1/Ci1 array with its ring of dummies; returns the right edge and the top."""
+def draw_cs_ci(x0, y0):
+    """Cs1/Ci1 array with its ring of dummies; returns its right edge."""
     rows = len(CSCI_ARRAY)
     cols = len(CSCI_ARRAY[0])
     plate = UNIT_CS + 1.2
@@ -468,7 +462,7 @@ def draw_cs_ci(x0, y0, line_bottom):
     column_x = []
     for c in range(cols):
         units = [(UNIT_CS, CSCI_ARRAY[r][c]) for r in range(rows)]
-        plate_x = draw_column(units, x, y_units, pitch_y, line_bottom)
+        plate_x = draw_column(units, x, y_units, pitch_y)
         column_x.append(plate_x)
         x = plate_x + plate
     right_dummy = x + PLATE_GAP
@@ -487,20 +481,20 @@ def draw_cs_ci(x0, y0, line_bottom):
     # one drop of the ring to vss
     via(4, left_dummy + 1.0, y0 + 2.1)
     cap_lines[left_dummy + 1.0] = ("vss", y0 + 2.25)
-    return right_dummy + dummy, top_y + dummy + 1.8
+    return right_dummy + dummy
 
 
-def draw_level_shift(x0, y0, line_bottom):
+def draw_level_shift(x0, y0):
     plate = UNIT_LS + 1.2
     x = x0
     for c in range(len(LS_ARRAY[0])):
         units = [(UNIT_LS, LS_ARRAY[r][c]) for r in range(len(LS_ARRAY))]
-        x = draw_column(units, x, y0, plate + PLATE_GAP, line_bottom) + plate
-    return x, y0 + len(LS_ARRAY) * (plate + PLATE_GAP)
+        x = draw_column(units, x, y0, plate + PLATE_GAP) + plate
+    return x
 
 
-def draw_cmfb(x0, y0, line_bottom):
-    right = draw_column(CM_COLUMN, x0, y0, 0, line_bottom)
+def draw_cmfb(x0, y0):
+    right = draw_column(CM_COLUMN, x0, y0, 0)
     return right + UNIT_CF + 1.2
 
 
@@ -580,10 +574,9 @@ channel_top = upper_start + TRACK_PITCH * len(upper_order) + 0.3
 switch_y = channel_top + 1.0
 switch_height = max(d["w"] for d in switch_p + switch_n)
 caps_y = switch_y + switch_height + 3.0
-line_bottom = channel_bottom
-csci_right, csci_top = draw_cs_ci(1.0, caps_y, line_bottom)
-ls_right, ls_top = draw_level_shift(csci_right + 3.0, caps_y, line_bottom)
-cm_right = draw_cmfb(ls_right + 1.0, caps_y, line_bottom)
+csci_right = draw_cs_ci(1.0, caps_y)
+ls_right = draw_level_shift(csci_right + 3.0, caps_y)
+draw_cmfb(ls_right + 1.0, caps_y)
 keepout = sorted(cap_lines)
 switch_right = draw_row([("p", switch_p), ("n", switch_n)], switch_y, True, keepout, 1.0)
 
@@ -637,13 +630,13 @@ for net in PORTS + PROBED:
         continue
     side, track = ("upper", upper_y) if (net, "upper") in attachments else ("lower", lower_y)
     xs = [x for x, _ in attachments[(net, side)]]
-    top.shapes(LABEL[2]).insert(pya.Text(net, pya.Trans(um(min(xs)), um(track[net]))))
+    top.shapes(LABEL).insert(pya.Text(net, pya.Trans(um(min(xs)), um(track[net]))))
 
 # pins that nothing inside uses still get a stub to carry their label
 for index, net in enumerate(sorted(set(PORTS) - {n for n, _ in attachments})):
     x = 1.0 + 2.0 * index
     box(METAL[2], x, 0.3, x + 1.0, 0.5)
-    top.shapes(LABEL[2]).insert(pya.Text(net, pya.Trans(um(x + 0.5), um(0.4))))
+    top.shapes(LABEL).insert(pya.Text(net, pya.Trans(um(x + 0.5), um(0.4))))
 
 output = os.environ.get("LAYOUT_OUT", "build/gds/first_integrator.gds")
 os.makedirs(os.path.dirname(output), exist_ok=True)

@@ -1,7 +1,4 @@
 # Schematic for LVS
-#
-# Writes a block's subcircuit with the files it includes inlined, once each, and with every
-# cparasitic instance left out, because the extracted layout carries its own wire loads.
 
 import os
 import sys
@@ -21,6 +18,7 @@ def lines_of(path, seen):
             continue
         if word and word[0] == "+" and skipping:
             continue
+        # drop the estimated wire loads, since extraction gives the drawn block its own
         skipping = len(word) > 2 and "cparasitic" in [w.lower() for w in word[1:]]
         if skipping:
             continue

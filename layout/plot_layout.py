@@ -1,6 +1,4 @@
 # Picture of a layout
-#
-# Run in klayout -zz with -rd gds=FILE -rd png=FILE.
 
 import pya
 
