@@ -4,10 +4,13 @@
 .param release=0.2u
 .param fall=2.9u
 .param ramp=50n
-.param v1=0.22u i1=1.55u v2=2.95u i2=4.25u dc_up=5.95u dc_down=6.5u
+.param v1=0.22u i1=1.55u v2=2.95u i2=4.25u dc_up=5.95u dc_down=6.5u swing_up=7.05u swing_down=7.6u
 
 * injected peaks per side: differential and common-mode voltage and current, DC step differential
 .param vdm=10m idm=5u vcom=10m icom=1u vdc=0.3
+
+* differential step to the largest |x1| of the 200-cycle modulator runs at any corner
+.param vswing=0.6
 
 * supply, bias and references
 vdd vdd 0 {vdd}
@@ -66,6 +69,7 @@ XCWD dq 0 cparasitic c=100f
 vgate_v gate_v 0 pwl(0 0 {v1} 0 {v1 + ramp} 1 {i1 - ramp} 1 {i1} 0 {v2} 0 {v2 + ramp} 1 {i2 - ramp} 1 {i2} 0)
 vgate_i gate_i 0 pwl(0 0 {i1} 0 {i1 + ramp} 1 {fall - 2*ramp} 1 {fall - ramp} 0 {i2} 0 {i2 + ramp} 1 {i2 + 1.25u} 1 {i2 + 1.25u + ramp} 0)
 vgate_dc gate_dc 0 pwl(0 0 {dc_up} 0 {dc_up + 2*ramp} 1 {dc_down} 1 {dc_down + 2*ramp} 0)
+vgate_swing gate_swing 0 pwl(0 0 {swing_up} 0 {swing_up + 2*ramp} 1 {swing_down} 1 {swing_down + 2*ramp} 0)
 
 * tones with spread phases to keep the crest factor low
 * Both injections carry the differential and the common-mode tones at once.
@@ -76,12 +80,14 @@ btone_cm tone_cm 0 V = sin(2*pi*1e6*time) + sin(2*pi*2e6*time + 0.79) + sin(2*pi
 
 * p side break: voltage in series, current into the load side
 binject_p ota_p y_p V = v(gate_v)*({vdm}*v(tone_dm) + {vcom}*v(tone_cm)) + v(gate_dc)*{vdc/2}
++ + v(gate_swing)*{vswing/2}
 vsense_y_p inject_p y_p 0
 vsense_x_p inject_p out_p 0
 bcurrent_p 0 inject_p I = v(gate_i)*({idm}*v(tone_dm) + {icom}*v(tone_cm))
 
 * n side break, differential parts inverted
 binject_n ota_n y_n V = v(gate_v)*(-{vdm}*v(tone_dm) + {vcom}*v(tone_cm)) - v(gate_dc)*{vdc/2}
++ - v(gate_swing)*{vswing/2}
 vsense_y_n inject_n y_n 0
 vsense_x_n inject_n out_n 0
 bcurrent_n 0 inject_n I = v(gate_i)*(-{idm}*v(tone_dm) + {icom}*v(tone_cm))
@@ -96,7 +102,7 @@ save v(xfirst.sum_p) v(xfirst.sum_n)
 * The truncation tolerance is relaxed, because the two clock events otherwise take half of the
 * time points. The held windows run at the fixed maximum step either way.
 option trtol=20
-tran 1n 7.05u 0 5.2n
+tran 1n 8.15u 0 5.2n
 
 * differential loop, 0.5 us windows
 let tone1_hz = 2e6
@@ -161,6 +167,18 @@ let summing_change = summing_step - (summing_before + summing_after)/2
 let summing_change_mv = 1000*summing_change
 let dc_gain_db = 20*log10(abs(output_change/summing_change))
 print output_change summing_change_mv dc_gain_db
+
+* DC gain at the swing, the same method on the larger step
+* The average after the first step is the one before this step.
+meas tran output_swing avg output from=7.5u to=7.6u
+meas tran output_settled avg output from=8.05u to=8.15u
+meas tran summing_swing avg summing_node from=7.5u to=7.6u
+meas tran summing_settled avg summing_node from=8.05u to=8.15u
+let swing_output_change = output_swing - (output_after + output_settled)/2
+let swing_summing_change = summing_swing - (summing_after + summing_settled)/2
+let swing_summing_change_mv = 1000*swing_summing_change
+let dc_gain_swing_db = 20*log10(abs(swing_output_change/swing_summing_change))
+print swing_output_change swing_summing_change_mv dc_gain_swing_db
 .endc
 
 .end

@@ -1,16 +1,12 @@
 * Modulator pins driven as on the board
 .include ../circuits/modulator.spice
 
-* relax the time-step control for the long runs
-* The density does not need the precision of the block benches, and these
-* options hold the runs under 300 time points a period (modulator_points).
-* rshunt puts 1 TOhm on every node, a thousandth of the switch leakage at
-* 125 C, because without it the operating point met a singular matrix at
-* slow_cold. cshunt puts 10 fF on every circuit node to damp Newton iterates
-* at the phase edges, which otherwise turned NaN and stopped the run with
-* 'timestep too small'. Trapezoidal integration stopped fewer runs than Gear
-* and takes fewer points (design notes).
-.options klu method=trap reltol=1e-3 trtol=10 itl4=100 rshunt=1e12 cshunt=1e-14
+* time-step control of the long runs
+* Every option of the long runs is set here, and the design notes give the reason for each.
+.options klu method=trap reltol=1e-3 trtol=30 itl4=100 rshunt=1e12
+
+* largest step, taken only where the phases are flat
+.param max_step=100n
 
 * bias and references
 iibias 0 ibias dc 1u
@@ -29,6 +25,15 @@ rinn inn_drive inn 1k
 vclk_source clk_drive 0 pulse(0 {vdd} {clock_start} 2n 2n {period/2 - 2n} {period})
 rclk clk_drive clk 100
 rreset reset_drive reset 100
+
+* breakpoints across the comparator's decision
+* The latch clock rises 13 to 18 ns after the rising clock edge, depending on the corner,
+* and the StrongARM regenerates within a few ns. Breakpoints 1 ns apart from 11 to 22 ns
+* hold the steps there below 1 ns. With longer steps the trapezoidal rule froze the latch
+* at its balance point, and it resolved later in one step, at random or with a NaN iterate.
+vmark_latch mark_latch 0 pulse(0 1 {clock_start + 11n} 1n 1n 1n {period})
+vmark_decision mark_decision 0 pulse(0 1 {clock_start + 15n} 1n 1n 1n {period})
+vmark_settle mark_settle 0 pulse(0 1 {clock_start + 19n} 1n 1n 1n {period})
 
 * pad and probe load
 cdout dout 0 100f

@@ -44,6 +44,14 @@ XCW1 s2 vss cparasitic c=2f
 XCW2 s3 vss cparasitic c=2f
 .ends clock_generator_driver
 
+* two-input NAND
+.subckt clock_generator_nand a b y vdd vss wn=0.6u wp=0.6u
+XMNA y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMPA y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clock_generator_nand
+
 .subckt clock_generator clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd vss
 
 * clock input buffer
@@ -77,7 +85,11 @@ XP2D nb2 p2d p2db vdd vss clock_generator_driver
 
 * comparator clock
 * taken ahead of the non-overlap delay, so it rises well before p1
-XL1 na l1 vdd vss clock_generator_inv wn=0.3u wp=0.6u l=0.13u
+* Held low in reset. Both integrators then give the comparator exactly zero, so its
+* outputs fell together, and the SR latch took set and reset at once (q and qb high).
+* na drives the device next to the output, so the stack node is held at vss by rstb
+* whenever the clock runs.
+XL1 na rstb l1 vdd vss clock_generator_nand wn=0.6u wp=0.6u
 * sized for the comparator and 0.1 pF of wire
 XL2 l1 latch vdd vss clock_generator_inv wn=1u wp=2u l=0.13u
 
