@@ -27,13 +27,16 @@ rclk clk_drive clk 100
 rreset reset_drive reset 100
 
 * breakpoints across the comparator's decision
-* The latch clock rises 13 to 18 ns after the rising clock edge, depending on the corner,
-* and the StrongARM regenerates within a few ns. Breakpoints 1 ns apart from 11 to 22 ns
-* hold the steps there below 1 ns. With longer steps the trapezoidal rule froze the latch
-* at its balance point, and it resolved later in one step, at random or with a NaN iterate.
-vmark_latch mark_latch 0 pulse(0 1 {clock_start + 11n} 1n 1n 1n {period})
-vmark_decision mark_decision 0 pulse(0 1 {clock_start + 15n} 1n 1n 1n {period})
-vmark_settle mark_settle 0 pulse(0 1 {clock_start + 19n} 1n 1n 1n {period})
+* The latch clock rises 13 to 25 ns after the rising clock edge, from fast_hot to
+* slow_hot, and the StrongARM regenerates within a few ns. Breakpoints 1 ns apart from
+* 11 to 30 ns hold the steps there below 1 ns. With longer steps the trapezoidal rule
+* froze the latch at its balance point, and it resolved later in one step, at random
+* or with a NaN iterate.
+vmark_first mark_first 0 pulse(0 1 {clock_start + 11n} 1n 1n 1n {period})
+vmark_second mark_second 0 pulse(0 1 {clock_start + 15n} 1n 1n 1n {period})
+vmark_third mark_third 0 pulse(0 1 {clock_start + 19n} 1n 1n 1n {period})
+vmark_fourth mark_fourth 0 pulse(0 1 {clock_start + 23n} 1n 1n 1n {period})
+vmark_fifth mark_fifth 0 pulse(0 1 {clock_start + 27n} 1n 1n 1n {period})
 
 * pad and probe load
 cdout dout 0 100f
