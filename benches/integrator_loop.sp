@@ -9,8 +9,10 @@
 * injected peaks per side: differential and common-mode voltage and current, DC step differential
 .param vdm=10m idm=5u vcom=10m icom=1u vdc=0.3
 
-* differential step to the largest |x1| of the 200-cycle modulator runs at any corner
-.param vswing=0.6
+* differential step to the largest |x1| that the 200-cycle modulator runs reach at each corner
+* The corner is told apart by temperature and supply (typical 27 C, slow_cold -40 C,
+* slow_hot 125 C and 1.08 V, fast_hot 125 C and 1.32 V).
+.param swing_typical=0.65 swing_slow_cold=0.65 swing_slow_hot=0.65 swing_fast_hot=0.65
 
 * supply, bias and references
 vdd vdd 0 {vdd}
@@ -69,6 +71,7 @@ XCWD dq 0 cparasitic c=100f
 vgate_v gate_v 0 pwl(0 0 {v1} 0 {v1 + ramp} 1 {i1 - ramp} 1 {i1} 0 {v2} 0 {v2 + ramp} 1 {i2 - ramp} 1 {i2} 0)
 vgate_i gate_i 0 pwl(0 0 {i1} 0 {i1 + ramp} 1 {fall - 2*ramp} 1 {fall - ramp} 0 {i2} 0 {i2 + ramp} 1 {i2 + 1.25u} 1 {i2 + 1.25u + ramp} 0)
 vgate_dc gate_dc 0 pwl(0 0 {dc_up} 0 {dc_up + 2*ramp} 1 {dc_down} 1 {dc_down + 2*ramp} 0)
+bswing swing 0 V = temper < 0 ? {swing_slow_cold} : temper < 100 ? {swing_typical} : {vdd} > 1.2 ? {swing_fast_hot} : {swing_slow_hot}
 vgate_swing gate_swing 0 pwl(0 0 {swing_up} 0 {swing_up + 2*ramp} 1 {swing_down} 1 {swing_down + 2*ramp} 0)
 
 * tones with spread phases to keep the crest factor low
@@ -80,14 +83,14 @@ btone_cm tone_cm 0 V = sin(2*pi*1e6*time) + sin(2*pi*2e6*time + 0.79) + sin(2*pi
 
 * p side break: voltage in series, current into the load side
 binject_p ota_p y_p V = v(gate_v)*({vdm}*v(tone_dm) + {vcom}*v(tone_cm)) + v(gate_dc)*{vdc/2}
-+ + v(gate_swing)*{vswing/2}
++ + v(gate_swing)*v(swing)/2
 vsense_y_p inject_p y_p 0
 vsense_x_p inject_p out_p 0
 bcurrent_p 0 inject_p I = v(gate_i)*({idm}*v(tone_dm) + {icom}*v(tone_cm))
 
 * n side break, differential parts inverted
 binject_n ota_n y_n V = v(gate_v)*(-{vdm}*v(tone_dm) + {vcom}*v(tone_cm)) - v(gate_dc)*{vdc/2}
-+ - v(gate_swing)*{vswing/2}
++ - v(gate_swing)*v(swing)/2
 vsense_y_n inject_n y_n 0
 vsense_x_n inject_n out_n 0
 bcurrent_n 0 inject_n I = v(gate_i)*(-{idm}*v(tone_dm) + {icom}*v(tone_cm))
@@ -96,7 +99,7 @@ bcurrent_n 0 inject_n I = v(gate_i)*(-{idm}*v(tone_dm) + {icom}*v(tone_cm))
 set wr_vecnames
 set wr_singlescale
 save v(y_p) v(y_n) v(ota_p) v(ota_n) i(vsense_x_p) i(vsense_x_n) i(vsense_y_p) i(vsense_y_n)
-save v(xfirst.sum_p) v(xfirst.sum_n)
+save v(xfirst.sum_p) v(xfirst.sum_n) v(swing)
 
 * steps of an eighth of the 24 MHz period
 * The truncation tolerance is relaxed, because the two clock events otherwise take half of the
@@ -178,7 +181,8 @@ let swing_output_change = output_swing - (output_after + output_settled)/2
 let swing_summing_change = summing_swing - (summing_after + summing_settled)/2
 let swing_summing_change_mv = 1000*swing_summing_change
 let dc_gain_swing_db = 20*log10(abs(swing_output_change/swing_summing_change))
-print swing_output_change swing_summing_change_mv dc_gain_swing_db
+let swing_step_v = v(swing)[0]
+print swing_step_v swing_output_change swing_summing_change_mv dc_gain_swing_db
 .endc
 
 .end

@@ -26,17 +26,21 @@ vclk_source clk_drive 0 pulse(0 {vdd} {clock_start} 2n 2n {period/2 - 2n} {perio
 rclk clk_drive clk 100
 rreset reset_drive reset 100
 
-* breakpoints across the comparator's decision
-* The latch clock rises 13 to 25 ns after the rising clock edge, from fast_hot to
-* slow_hot, and the StrongARM regenerates within a few ns. Breakpoints 1 ns apart from
-* 11 to 30 ns hold the steps there below 1 ns. With longer steps the trapezoidal rule
-* froze the latch at its balance point, and it resolved later in one step, at random
-* or with a NaN iterate.
-vmark_first mark_first 0 pulse(0 1 {clock_start + 11n} 1n 1n 1n {period})
-vmark_second mark_second 0 pulse(0 1 {clock_start + 15n} 1n 1n 1n {period})
-vmark_third mark_third 0 pulse(0 1 {clock_start + 19n} 1n 1n 1n {period})
-vmark_fourth mark_fourth 0 pulse(0 1 {clock_start + 23n} 1n 1n 1n {period})
-vmark_fifth mark_fifth 0 pulse(0 1 {clock_start + 27n} 1n 1n 1n {period})
+* breakpoints across the clock events
+* The phases, the latch clock, the comparator and the reference selects move in the
+* first 30 ns after each clock edge, and the flat parts between take the maximum step.
+* Steps that ngspice chose there, up to 3 ns, froze the StrongARM at its balance point
+* or led to a NaN Newton iterate (design notes). The breakpoints hold the steps below
+* 1 ns across the clock input's ramp and the latch edge, which comes 13 to 25 ns after
+* the rising edge from fast_hot to slow_hot, and below 2 ns elsewhere in the window.
+* after both clock edges, 1 ns apart over the ramp and 2 ns apart to 28 ns
+vmark_ramp mark_ramp 0 pulse(0 1 {clock_start + 1n} 1n 1n 1n {period/2})
+vmark_early mark_early 0 pulse(0 1 {clock_start + 6n} 2n 2n 2n {period/2})
+vmark_middle mark_middle 0 pulse(0 1 {clock_start + 14n} 2n 2n 2n {period/2})
+vmark_late mark_late 0 pulse(0 1 {clock_start + 22n} 2n 2n 2n {period/2})
+* after the rising edge only, in between, so 1 ns apart from 11 to 26 ns
+vmark_latch mark_latch 0 pulse(0 1 {clock_start + 11n} 2n 2n 2n {period})
+vmark_decision mark_decision 0 pulse(0 1 {clock_start + 19n} 2n 2n 2n {period})
 
 * pad and probe load
 cdout dout 0 100f

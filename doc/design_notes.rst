@@ -106,6 +106,16 @@ DC gain from a held tone
    against 61.15 dB from a real 1 kHz run. The first settle times were too
    short at slow_hot (60 uV of baseline error), hence the 0.35 us.
 
+DC gain at the swing
+   The 0.3 V step of ``dc_gain_db`` stays well inside the first integrator's
+   output range. The 200-cycle runs reach a differential |x1| of up to about
+   0.5 V (``x1_peak_v``), so the bench takes a second step of 0.6 V,
+   0.3 V a side, with the same averages, and prints ``dc_gain_swing_db``.
+   It read 61.2 dB at typical, 61.0 dB at slow_cold, 52.7 dB at slow_hot and
+   56.7 dB at fast_hot, against 50 dB (``integrator_loop``). At slow_hot the
+   PMOS output branch has the least room, and the gain falls by 4.4 dB from
+   the small step.
+
 Multitone crest factor
    Tones injected in phase had a crest factor of 7, and a 4 uA common-mode
    current tone clipped the 1 uA CMFB sinks. The fit residual then exceeded
@@ -205,11 +215,85 @@ Long runs stopped with 'timestep too small'
    Trapezoidal integration with 10 fF also ran typical xin = 0 and 0.5 and
    slow_hot xin = -0.5 through, and stopped slow_cold xin = 0 at 381 us. Gear
    with 3 fF stopped slow_cold xin = 0 at 307 us and slow_hot xin = -0.5 at
-   171 us. The long runs use trapezoidal integration with 10 fF. Its power
-   reads 2 to 3 % above Gear's (81.0 against 78.8 uW at typical, xin = 0).
-   In CI three of the twelve runs still stop (slow_cold xin = 0 and 0.5,
-   fast_hot xin = -0.5), and the ``density`` row stays open in
-   ``signoff/pending``. The attempts are kept in ``doc/attempts``.
+   171 us. With trapezoidal integration and 10 fF, three of the twelve runs of
+   a CI run still stopped (slow_cold xin = 0 and 0.5, fast_hot xin = -0.5).
+   The two notes below give the cause that was found later, and ``cshunt``
+   is no longer used. The attempts are kept in ``doc/attempts``.
+
+The comparator froze at its balance point
+   A review of a 16-cycle run at typical, xin = 0.5, found decisions that did
+   not follow x2 (D = 0 at x2 = +389 mV), while ``comparator_decision``
+   decides +-1 mV correctly. ngspice stepped 2.5 to 3 ns across the latch
+   edge. In a 10-cycle run at typical the StrongARM outputs still sat at
+   0.55 V and 0.42 V at the end of phase 1, 986 ns after the latch edge, and
+   resolved only at the next clock edge. With a step much longer than the
+   regeneration time constant the trapezoidal rule does not amplify an
+   unstable mode (its growth factor tends to -1), so the latch stays at its
+   balance point until a breakpoint forces short steps. It then resolves in
+   one step, either way, or with a wild Newton iterate. With ``cshunt`` the
+   latch clock rose 21 ns after the rising clock edge, which is where the
+   runs of CI stopped (17 to 23 ns).
+
+   The long runs now place breakpoints 1 ns apart from 11 to 30 ns after
+   every rising clock edge, which covers the latch edge from fast_hot
+   (about 14 ns) to slow_hot (about 24 ns) and the regeneration after it.
+   The ``modulator`` bench counts the decisions that disagree with the sign
+   of x2 at the latch edge where |x2| exceeds 20 mV (``wrong_decisions``).
+   Ten-cycle runs without these breakpoints gave 2 wrong decisions in 9 at
+   typical and at slow_cold (up to |x2| = 209 mV), and none with them at
+   typical, slow_cold and fast_hot.
+
+The comparator decided a zero input in reset
+   In reset both integrators hold x2p and x2n on VCM, so the comparator saw
+   exactly zero. Its outputs fell together to about 0.45 V, and the SR latch
+   took set and reset at once (setb 0.011 V, resetb 0.001 V at slow_cold).
+   When the latch split in one 0.5 ns step, the next step failed, and a
+   short run at slow_cold stopped with 'timestep too small' at 3.019 us,
+   19 ns after a rising clock edge. The latch clock is now held low in reset
+   by a NAND with rstb in the clock generator, and the same run goes
+   through. In that run the stack node of a reference-select NAND sat at
+   -0.26 V and the one of a NOR at 1.40 V, with a 1.08 V supply, after the
+   p2d and decision edges. Slower phase drivers (1u/2u output stages) and
+   slower decision buffers did not change the Newton iterations of a short
+   run, so the drivers keep their sizes.
+
+Shunt capacitance on every node
+   ``cshunt=1e-14`` put 10 fF on every node, the latch and delay nodes
+   included, so the long runs simulated another circuit than the block
+   benches. With it the first phase-1 edge came 11.3 ns after the falling
+   clock edge instead of 7.2 ns, and the latch clock 21.5 ns after the rising
+   edge instead of 13.6 ns (typical, xin = 0.5, 10 cycles). The option is
+   dropped. A load that the circuit needs is drawn in the circuit.
+
+Options of the long runs
+   The options of both long benches are set once, in
+   ``benches/modulator_drive.inc``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Option
+        - Reason
+      * - ``method=trap``
+        - fewer points than Gear, which took 254 against 182 points a
+          period and 1504 against 879 iterations on a short run at slow_cold
+      * - ``reltol=1e-3``
+        - the density needs no tighter tolerance than this
+      * - ``trtol=30``
+        - fewer points where the integrators settle. With the 100 ns step
+          it gave 677 against 879 iterations a period at trtol 10 and 50 ns
+          on a short run at slow_cold
+      * - ``itl4=100``
+        - ngspice runs at least 100 iterations on a failed step anyway
+      * - ``rshunt=1e12``
+        - the operating point met a singular matrix at slow_cold without it
+      * - ``klu``
+        - the sparse solver for a circuit of 2159 equations
+      * - maximum step 100 ns
+        - the phases are flat between the clock events, and the clock source
+          and the breakpoints force short steps at every edge
+      * - breakpoints 11 to 30 ns after each rising edge
+        - resolve the latch edge and the regeneration (note above)
 
 Time points and CPU time of the long run
    On 20 cycles at slow_cold the modulator takes 183 accepted points a
