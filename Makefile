@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup run test signoff pytest points clean
+.PHONY: setup run test signoff pytest points stopped-cases clean
 
 setup: $(ENV)/.done
 
@@ -43,5 +43,25 @@ test: setup
 points: setup
 	signoff sim $(CONFIG) modulator_points --corner slow_cold --out build/points -j 1
 
+# Long runs that stop with 'timestep too small', rerun with a 5 ns maximum step
+# Cases are CORNER:XIN, and every case runs at once on its own core.
+STOPPED := slow_cold:-0.5 fast_hot:0.0
+stopped-cases: setup
+	mkdir -p build/stopped
+	pids=()
+	for case in $(STOPPED); do
+	  corner=$${case%%:*}
+	  xin=$${case#*:}
+	  echo "rerunning $$corner xin = $$xin with a 5 ns maximum step"
+	  signoff sim $(CONFIG) modulator --corner $$corner --at xin=$$xin --at max_step=5n \
+	    --out build/stopped/$${corner}_$$xin -j 1 > build/stopped/$${corner}_$$xin.log 2>&1 &
+	  pids+=($$!)
+	done
+	status=0
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done
+	cat build/stopped/*.log
+	if grep -l "timestep too small\|not measured" build/stopped/*.log; then status=1; fi
+	exit $$status
+
 clean:
-	rm -rf build/signoff build/run build/points
+	rm -rf build/signoff build/run build/points build/stopped

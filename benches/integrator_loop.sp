@@ -12,7 +12,7 @@
 * differential step to the largest |x1| that the 200-cycle modulator runs reach at each corner
 * The corner is told apart by temperature and supply (typical 27 C, slow_cold -40 C,
 * slow_hot 125 C and 1.08 V, fast_hot 125 C and 1.32 V).
-.param swing_typical=0.65 swing_slow_cold=0.65 swing_slow_hot=0.65 swing_fast_hot=0.65
+.param swing_typical=0.55 swing_slow_cold=0.65 swing_slow_hot=0.55 swing_fast_hot=0.6
 
 * supply, bias and references
 vdd vdd 0 {vdd}

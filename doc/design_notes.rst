@@ -108,13 +108,48 @@ DC gain from a held tone
 
 DC gain at the swing
    The 0.3 V step of ``dc_gain_db`` stays well inside the first integrator's
-   output range. The 200-cycle runs reach a differential |x1| of up to about
-   0.5 V (``x1_peak_v``), so the bench takes a second step of 0.6 V,
-   0.3 V a side, with the same averages, and prints ``dc_gain_swing_db``.
-   It read 61.2 dB at typical, 61.0 dB at slow_cold, 52.7 dB at slow_hot and
-   56.7 dB at fast_hot, against 50 dB (``integrator_loop``). At slow_hot the
-   PMOS output branch has the least room, and the gain falls by 4.4 dB from
-   the small step.
+   output range. The bench takes a second differential step to the largest
+   |x1| that the resolved 200-cycle runs reach at each corner, rounded up to
+   50 mV, with the same averages, and prints ``dc_gain_swing_db``. The step
+   is symmetric about VCM, while the long runs also move x1's common mode,
+   so one side goes up to 0.37 V from VCM (``x1_side_peak_v``). At 0.7 V
+   the gain at slow_hot fell to 47.8 dB, because the PMOS output branch has
+   little room at 1.08 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Largest x1 (V)
+        - Step (V)
+        - dc_gain_db
+        - dc_gain_swing_db
+      * - typical
+        - 0.513
+        - 0.55
+        - 61.5
+        - 61.3
+      * - slow_cold
+        - 0.614
+        - 0.65
+        - 62.8
+        - 59.2
+      * - slow_hot
+        - 0.509
+        - 0.55
+        - 57.1
+        - 54.5
+      * - fast_hot
+        - 0.594
+        - 0.60
+        - 57.1
+        - 56.7
+
+   The largest x1 at slow_cold comes from a resolved run of slow_cold
+   xin = -0.5 with breakpoints across the decision and the falling edge
+   (design notes, long runs), since that case stopped in the final run. The
+   others come from the final ``signoff sim`` run of the ``modulator`` bench.
+   The gains come from ``signoff sim`` of ``integrator_loop``, schematic.
 
 Multitone crest factor
    Tones injected in phase had a crest factor of 7, and a 4 uA common-mode
@@ -234,7 +269,7 @@ The comparator froze at its balance point
    latch clock rose 21 ns after the rising clock edge, which is where the
    runs of CI stopped (17 to 23 ns).
 
-   The long runs now place breakpoints 1 ns apart from 11 to 30 ns after
+   The long runs now place breakpoints 1 ns apart from 11 to 26 ns after
    every rising clock edge, which covers the latch edge from fast_hot
    (about 14 ns) to slow_hot (about 24 ns) and the regeneration after it.
    The ``modulator`` bench counts the decisions that disagree with the sign
@@ -242,6 +277,30 @@ The comparator froze at its balance point
    Ten-cycle runs without these breakpoints gave 2 wrong decisions in 9 at
    typical and at slow_cold (up to |x2| = 209 mV), and none with them at
    typical, slow_cold and fast_hot.
+
+Long runs stopped at the clock input's ramp
+   With breakpoints only across the decision, a trapezoidal run stopped
+   about 1 ns after a clock edge (slow_cold, xin = -0.5, at 110.001 us, and
+   typical, xin = 0.5, at 152.001 us). Between the clock events the 100 ns
+   steps left stiff nodes ringing from step to step (a phase-driver node by
+   80 mV, the second integrator's top plates by 15 mV), which the
+   trapezoidal rule does not damp. ngspice then took 0.2, 0.4 and 0.8 ns
+   across the 2 ns ramp of the clock input, and the Newton solve after the
+   0.8 ns step, with the NOR pair and the latch clock switching, failed.
+   Gear integration stopped the same two cases at 102.001 us and 93.001 us,
+   at 1.1 to 1.3 times the iterations a period. A 20 ns maximum step with trtol 10
+   stopped slow_cold at 46.001 us. Breakpoints 1 ns apart over the first
+   8 ns after the falling edge ran slow_cold through, and typical then
+   stopped 26.6 ns after a falling edge, where p2d and the reference selects
+   rise. Breakpoints 1 ns apart over the first 32 ns after both edges ran
+   slow_cold xin = -0.5 and 0, and typical xin = 0.5, through, at 355 to
+   363 points and 1280 to 1315 iterations a period, which is more than the
+   ``points_per_period`` row allows. The long runs take breakpoints 1 ns
+   apart over the ramp (1 to 4 ns after both edges) and from 11 to 26 ns
+   after the rising edge, and 2 ns apart elsewhere up to 28 ns, which gave
+   250.7 points and 1013 iterations a period at slow_cold
+   (``modulator_points``). Each case above is a 200-cycle run of the
+   ``modulator`` deck in ngspice, schematic.
 
 The comparator decided a zero input in reset
    In reset both integrators hold x2p and x2n on VCM, so the comparator saw
@@ -292,13 +351,80 @@ Options of the long runs
       * - maximum step 100 ns
         - the phases are flat between the clock events, and the clock source
           and the breakpoints force short steps at every edge
-      * - breakpoints 11 to 30 ns after each rising edge
-        - resolve the latch edge and the regeneration (note above)
+      * - breakpoints in the first 28 ns after each clock edge
+        - resolve the latch edge, the regeneration and the clock input's
+          ramp (notes above)
 
 Time points and CPU time of the long run
-   On 20 cycles at slow_cold the modulator takes 183 accepted points a
-   period (``modulator_points``, 4295 points), against the limit of 300.
-   In the CI run of ``signoff run`` the nine 200-cycle runs that ran
-   through took 171 to 183 points a period and 7.3 to 8.7 minutes of ngspice
-   analysis time each (``rusage``), on one thread, with eight runs sharing
-   eight cores.
+   The final ``signoff sim signoff/modulator.toml modulator -j 4`` run of
+   the 200-cycle bench gave the figures below, schematic, one thread a run
+   with four runs at once. CPU time is ngspice's transient analysis time.
+   Every run that went through meets 0.02, at worst 0.00625.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - xin
+        - Points a period
+        - Iterations a period
+        - CPU minutes
+        - x1_peak_v
+        - x1_side_peak_v
+        - wrong_decisions
+      * - typical
+        - -0.5, 0, 0.5
+        - 254 to 257
+        - 1002 to 1018
+        - 12.9 to 13.0
+        - 0.513, 0.433, 0.454
+        - 0.271, 0.223, 0.241
+        - 0, 0, 0
+      * - slow_cold
+        - -0.5, 0, 0.5
+        - 253 to 254
+        - 1036 to 1043
+        - 13.4 to 13.7
+        - stopped, 0.423, 0.452
+        - stopped, 0.222, 0.261
+        - stopped, 0, 0
+      * - slow_hot
+        - -0.5, 0, 0.5
+        - 249 to 251
+        - 971 to 986
+        - 12.3 to 12.6
+        - 0.509, 0.433, 0.453
+        - 0.261, 0.219, 0.230
+        - 0, 0, 0
+      * - fast_hot
+        - -0.5, 0, 0.5
+        - 256 to 257
+        - 975, stopped, 975
+        - 11.8, stopped, 11.9
+        - 0.593, stopped, 0.594
+        - 0.306, stopped, 0.308
+        - 2, stopped, 1
+
+   slow_cold xin = -0.5 stopped with 'timestep too small' at 40.031 us,
+   30.5 ns after a falling clock edge, where p2 and p2d rise and the
+   reference selects turn on, just past the last breakpoint at 28 ns. Its
+   run had taken 2172 iterations a period. fast_hot xin = 0 stopped at
+   397.014 us, 14 ns after a rising clock edge at the latch edge, after
+   1985 iterations a period and 24.4 minutes. Power at typical was 78.5 to
+   78.7 uW, against 84.4 uW that the review read from a coarse 16-cycle run
+   and 78.9 uW with a 0.5 ns maximum step. A run costs about 12 to 14 CPU
+   minutes, against the 4 minutes asked for, and ``modulator_points`` gives
+   1013.5 iterations a period at slow_cold against 450.
+
+   ``make stopped-cases`` reruns the stopped cases with a 5 ns maximum step.
+   slow_cold xin = -0.5 did not finish within the bench's 20-minute
+   time-out, so no figure of that check stands in for the stopped runs yet.
+
+Wrong decisions at fast_hot
+   fast_hot xin = -0.5 and 0.5 ran through with 2 and 1 decisions that
+   disagree with the sign of x2 at the latch edge (|x2| above 20 mV), and
+   the stopped fast_hot xin = 0 run had 10 by its stop. At fast_hot the
+   latch clock rises about 13.7 ns after the rising edge, near the start of
+   the 1 ns breakpoints at 11 ns, and the cause was not found in time.
+   ``wrong_decisions`` stays open in ``signoff/pending``.
+
