@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout picture run test signoff pytest points stopped-cases crossings clean
+.PHONY: setup layout picture run test signoff pytest points crossings clean
 
 setup: $(ENV)/.done
 
@@ -66,42 +66,6 @@ test: setup layout
 points: setup
 	signoff sim $(CONFIG) modulator_points --corner slow_cold --out build/points -j 1
 
-# Long runs that stop with 'timestep too small', rerun with a 5 ns maximum step
-# Cases are CORNER:XIN, each on its own core. The bench modulator_stand_in is the modulator
-# deck with a longer time-out, and the target itself holds density_error to 0.02 and
-# wrong_decisions to 0, because no row reads that bench.
-STOPPED := slow_cold:-0.5 fast_hot:0.0
-stopped-cases: setup layout
-	mkdir -p build/stopped
-	pids=()
-	for case in $(STOPPED); do
-	  corner=$${case%%:*}
-	  xin=$${case#*:}
-	  echo "rerunning $$corner xin = $$xin with a 5 ns maximum step"
-	  signoff sim $(CONFIG) modulator_stand_in --corner $$corner --at xin=$$xin --at max_step=5n \
-	    --out build/stopped/$${corner}_$$xin -j 1 > build/stopped/$${corner}_$$xin.log 2>&1 &
-	  pids+=($$!)
-	done
-	status=0
-	for pid in "$${pids[@]}"; do wait $$pid || status=1; done
-	for log in build/stopped/*.log; do
-	  figures=$$(grep -m1 '^modulator_stand_in ' $$log || true)
-	  verdict=$$(echo "$$figures" | awk '{
-	    e = ""; w = ""
-	    for (i = 1; i <= NF; i++) {
-	      if ($$i ~ /^density_error=/) { e = substr($$i, 15); sub(/,$$/, "", e) }
-	      if ($$i ~ /^wrong_decisions=/) { w = substr($$i, 17); sub(/,$$/, "", w) }
-	    }
-	    if (e == "" || w == "") print "not measured"
-	    else if (e + 0 <= 0.02 && w + 0 == 0) print "met"
-	    else print "missed"
-	  }')
-	  echo "$$figures"
-	  echo "$$log: $${verdict:-not measured}"
-	  [ "$$verdict" = met ] || status=1
-	done
-	exit $$status
-
 # Leaf benches at the crossings of supply, temperature and corners, outside CI
 crossings: setup layout
 	crossings/run.sh $(JOBS)
@@ -109,4 +73,4 @@ crossings: setup layout
 FORCE:
 
 clean:
-	rm -rf build/signoff build/run build/points build/crossings build/stopped build/gds build/lvs
+	rm -rf build/signoff build/run build/points build/crossings build/gds build/lvs

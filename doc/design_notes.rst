@@ -416,17 +416,26 @@ Time points and CPU time of the long run
    minutes, against the 4 minutes asked for, and ``modulator_points`` gives
    1013.5 iterations a period at slow_cold against 450.
 
-   ``make stopped-cases`` reruns the stopped cases with a 5 ns maximum step.
-   slow_cold xin = -0.5 did not finish within the bench's 20-minute
-   time-out, so no figure of that check stands in for the stopped runs yet.
-
 Wrong decisions at fast_hot
-   fast_hot xin = -0.5 and 0.5 ran through with 2 and 1 decisions that
-   disagree with the sign of x2 at the latch edge (|x2| above 20 mV), and
-   the stopped fast_hot xin = 0 run had 10 by its stop. At fast_hot the
-   latch clock rises about 13.7 ns after the rising edge, near the start of
-   the 1 ns breakpoints at 11 ns, and the cause was not found in time.
-   ``wrong_decisions`` stays open in ``signoff/pending``.
+   In the same schematic run fast_hot xin = -0.5 and 0.5 ran through with 2
+   and 1 decisions that disagree with the sign of x2 at the latch edge
+   (|x2| above 20 mV), and the stopped fast_hot xin = 0 run had 10 by its
+   stop. At fast_hot the latch clock rises about 13.7 ns after the rising
+   edge, near the start of the 1 ns breakpoints at 11 ns. The cause was not
+   found.
+
+Long runs on the extracted first integrator
+   With the first integrator simulated from its extracted layout, all twelve
+   200-cycle runs of the ``.ci/run`` run of commit bb4dedd went through.
+   Every density error is 0 or 0.00625, and ``wrong_decisions`` is 0 in
+   every run, fast_hot included. The two stops and the fast_hot wrong
+   decisions above were met on the schematic, whose estimated wire loads
+   differ from the extraction, and their cause there was not found, so a
+   later change to the circuit can bring them back. The runs took 246 to
+   254 points and 959 to 1045 iterations a period, and 14.4 to 16.1
+   minutes of transient analysis each, 183 CPU-minutes for the twelve.
+   x1 reached 0.40 to 0.48 V differential and 0.21 to 0.25 V per side,
+   inside the steps of ``dc_gain_swing_db`` (0.55 to 0.65 V).
 
 First integrator layout
 -----------------------

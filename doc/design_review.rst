@@ -105,3 +105,119 @@ the right names the row, bench or test that now covers each case.
        ``second_cm_phase_margin`` rows, and the project's rows on phase 1
        alone (``phase1_margin``, ``phase1_cm_margin``,
        ``second_phase1_margin``, ``second_phase1_cm_margin``).
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as a design review: the netlists, the
+main benches, a clean-clone CI run, and short runs of the modulator bench
+at typical, xin = 0.5, with x1, x2, the summing nodes, the gates, the CMFB
+control and the comparator's nodes saved. A later reading of the plan and
+the work that followed added cases 18 to 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The long runs stepped over the comparator's decision. ngspice took
+       2.5 to 3 ns steps across the latch edge, and D came out 0 with x2 at
+       +60 mV and at +389 mV. The trapezoidal rule then held the StrongARM
+       at its balance point for a whole phase. The loop still reached the
+       right density, so no row saw it.
+     - serious
+     - Breakpoints from the bench (pulse sources on dummy nodes) hold the
+       steps to 1 ns over the clock ramp and the latch edge and to 2 ns up
+       to 28 ns after each edge. The latch clock is held low in reset, so
+       the comparator never decides a zero input. The long runs count the
+       wrong decisions.
+     - ``wrong_decisions`` row at every corner and input, 0 in all twelve
+       runs of the CI run of commit bb4dedd (extracted first integrator).
+   * - 13
+     - Three of the twelve long runs stopped with a NaN Newton iterate 17
+       to 23 ns after a rising clock edge. The global ``cshunt`` of 10 fF
+       slowed the clock generator, so the latch edge fell there.
+     - serious
+     - ``cshunt`` is dropped, and the breakpoints of case 12 cover the
+       clock events, the clock input's ramp included.
+     - ``density`` at every corner. All twelve runs of the CI run of commit
+       bb4dedd went through. On the schematic two still stopped (design
+       notes).
+   * - 14
+     - A long run cost twice its budget, about 900 Newton iterations a
+       period and 8.5 CPU-minutes, with 92 % of it in device evaluation.
+     - serious
+     - Counted by ngspice's transient iterations over the periods run, and
+       held to 450 a period at slow_cold. The breakpoints that keep the
+       runs from stopping raise the count to about 1000 (four recorded
+       attempts), and a run takes 14 to 16 CPU-minutes.
+     - ``iterations_per_period`` row, open in ``signoff/pending``, and the
+       CPU time of CI in the README.
+   * - 15
+     - The first integrator swings past its design range. DC gain was
+       measured only at ±0.15 V per side, while the resolved long runs
+       reach 0.40 to 0.48 V differential on the extracted layout and up to
+       0.61 V on the schematic (0.21 to 0.31 V per side).
+     - serious
+     - ``integrator_loop`` takes a second step to each corner's largest
+       differential output of the resolved runs (0.55 to 0.65 V) and
+       prints ``dc_gain_swing_db``.
+     - ``dc_gain_swing`` row at every corner, extracted layout.
+   * - 16
+     - Shared subcircuits were read several times, since both integrators
+       include the OTA, level shift, CMFB and transmission gates, and the
+       first definition won silently.
+     - minor
+     - The first integrator is now simulated from its flat extracted
+       netlist, so only the second integrator defines the shared
+       subcircuits in every configuration under ``signoff/``.
+     - CI run logs without the redefinition warning.
+   * - 17
+     - The loop-gain script opened with 186 lines of usage text.
+     - style
+     - The text moved to ``doc/loop_gain.rst``.
+     - none needed
+   * - 18
+     - A ``tool:`` row on ``density`` alone would leave CI failing, because
+       a stopped run voids every figure of that run.
+     - serious
+     - Every row read from a stopped run gets its pending row.
+     - ``signoff/pending``
+   * - 19
+     - Deleting the wire loads from the shared subcircuits would strip the
+       second integrator's too.
+     - serious
+     - ``ota``, ``level_shift`` and ``cmfb`` keep their loads. Only the
+       drawn ``first_integrator`` drops its own, and LVS reads a build copy
+       without any ``cparasitic`` line (``make layout``).
+     - LVS of ``signoff/first_integrator.toml`` and of the models
+       configuration
+   * - 20
+     - A layout fault as first written could not be caught. A patched
+       script with no ``build`` key leaves the unpatched GDS in the copy,
+       and probed inner nets vanish under a layout fault.
+     - serious
+     - The fault has ``build = "make layout"`` and ``fails = "lvs"``, and
+       ``sum_p``, ``sum_n``, ``bottom_p`` and ``bottom_n`` are labelled in
+       the top cell.
+     - The layout fault of ``signoff/first_integrator.toml``
+   * - 21
+     - The model's mismatch runs would draw no mismatch, because the
+       ``sndr`` row has no samples and the header loads the kit's sections
+       without mismatch.
+     - serious
+     - The model is to write its mismatch decks with the kit's
+       ``_mismatch`` sections and its own seeds, and fail when all samples
+       agree.
+     - The error model, not built yet (``signoff/pending``).
+   * - 22
+     - CI passes 120 minutes on 2 cores unless the long runs get cheaper.
+     - serious
+     - The CPU time of CI and its wall time on 2 cores are recorded in the
+       README. The agreement bench takes DC parameters only.
+     - README, and the error model's agreement bench, not built yet.

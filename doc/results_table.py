@@ -3,7 +3,9 @@
 
 import argparse
 import json
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 # rows that an error model judges once it exists, every other row is a transistor bench
@@ -12,21 +14,57 @@ LOGIC_ROWS = {"decimator_match", "decimator_reset", "decimator_setup_slack",
               "decimator_hold_slack", "decimator_route"}
 
 
-def source(name, status):
+def drawn_benches(config):
+    """Benches whose deck holds a drawn cell, directly or through the modulator top level."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    top = Path("circuits/modulator.spice").read_text()
+    holders = set(drawn)
+    if any(re.search(rf"\s{name}\s*$", top, re.M) for name in drawn):
+        holders.add("modulator")
+    benches = {}
+    for bench in config.get("bench", []):
+        deck = bench.get("deck")
+        if not deck:
+            continue
+        text = Path(deck).read_text()
+        for include in re.findall(r"^\.include\s+(\S+)", text, re.M):
+            path = Path(deck).parent / include
+            if path.suffix == ".inc":
+                text += path.read_text()
+        benches[bench["name"]] = {name for name in holders if re.search(rf"\s{name}\s*$", text, re.M)}
+    return drawn, benches
+
+
+def source(name, status, figures, drawn, benches):
     if status == "fail" and name in MODEL_ROWS | LOGIC_ROWS:
         return "not built"
     if name in MODEL_ROWS:
         return "model"
     if name in LOGIC_ROWS:
         return "logic"
-    return "schematic"
+    figure, cell = figures.get(name, ("", None))
+    if cell in drawn:
+        return "extracted"
+    if not benches.get(figure.partition(".")[0]):
+        return "schematic"
+    return "extracted first integrator, other blocks schematic"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("report", type=Path, help="report.json of a signoff run")
     parser.add_argument("--run", required=True, help="name of the run, printed above the table")
+    parser.add_argument("--config", type=Path, default=Path("signoff/modulator.toml"),
+                        help="configuration of the run, for the cells that are drawn")
     arguments = parser.parse_args()
+
+    # read which benches hold a drawn cell
+    config = tomllib.loads(arguments.config.read_text())
+    for include in [config.get("include")] if config.get("include") else []:
+        included = tomllib.loads(Path(include).read_text())
+        config.setdefault("spec", []).extend(included.get("spec", []))
+    figures = {row["name"]: (row["figure"], row.get("cell")) for row in config.get("spec", [])}
+    drawn, benches = drawn_benches(config)
 
     # read the spec check
     report = json.loads(arguments.report.read_text())
@@ -47,14 +85,14 @@ def main():
         text = item["text"].replace("|", "/")
         if "pending" in item:
             text += " (pending)"
-        print(f"| {item['name']} | {status} | {source(item['name'], item['status'])} | {text} |")
+        print(f"| {item['name']} | {status} | {source(item['name'], item['status'], figures, drawn, benches)} | {text} |")
 
     # add the stretch rows, which gate nothing
     for note in spec.get("notes", []):
         if not note.startswith("stretch row "):
             continue
         name, _, text = note[len("stretch row "):].partition(", ")
-        built = "not built" if "no [[bench]]" in text else source(name, "pass")
+        built = "not built" if "no [[bench]]" in text else source(name, "pass", figures, drawn, benches)
         print(f"| {name} | stretch | {built} | {text.replace('|', '/')} |")
 
 

@@ -19,7 +19,7 @@ The first integrator is drawn (`layout/first_integrator.py`, picture by `make pi
 
 ## Status
 
-The first integrator is drawn, and every bench that holds it simulates its extracted layout. Every other block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open. The modulator's sign-off ends in SIGNOFF OPEN until that list is empty. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
+The first integrator is drawn, and every bench that holds it simulates its extracted layout. Every other block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, and its density meets 0.02 everywhere. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open, among them `iterations_per_period`: a long run takes about 1000 Newton iterations a period against 450. The modulator's sign-off ends in SIGNOFF OPEN until that list is empty. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
 
 ## Results
 
@@ -104,7 +104,7 @@ Two commands do all the set-up.
 | `make run` | runs the whole modulator at the typical corner for the three DC inputs and prints its densities |
 | `make test` | draws the layout, then runs `signoff run` whole on every configuration in `signoff/`, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
 
-`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Continuous integration
 
@@ -128,6 +128,7 @@ Two commands do all the set-up.
 | `circuits/` | one SPICE subcircuit a file; `modulator.spice` only wires the leaves |
 | `benches/` | ngspice testbenches and the loop-gain post script |
 | `layout/` | the KLayout script that draws the first integrator, its picture script and the LVS schematic writer |
+| `crossings/` | the configuration of the crossings, its runner and its table script (`make crossings`) |
 | `signoff/` | the configurations (`modulator.toml`, and `first_integrator.toml` for the drawn block), the locked limits and `pending`, the list of open items |
 | `tests/` | pytest tests of the post script, and planted faults under `tests/faults/` |
-| `doc/` | design review, design notes, and the records of attempts at missed limits |
+| `doc/` | design review, design notes, crossings, the loop-gain method, and the records of attempts at missed limits |
