@@ -23,22 +23,22 @@ The first integrator is drawn, and every bench that holds it simulates its extra
 
 ## Results
 
-Figures from the `.ci/run` run of commit 2d31a07 on a clean clone (schematic, 2026-12-23), verdict OPEN.
+Figures from the `.ci/run` run of commit 0d680e5 on a clean clone (2026-12-23), verdict OPEN.
 
 | Row | Status | From | Worst value, limit and where |
 |---|---|---|---|
-| density_typical | met | schematic | 0.00625 (at most 0.02) at typical xin=0.5; 3 values from 0 to 0.00625 |
-| density | open | schematic | 3 of 12 runs gave no value: at slow_cold xin=0.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000381022, timestep = 2.5e-20: trouble with node "ibias", run simulation(s) aborted and 1 more; see build/signoff/modulator/spec/modulator/slow_cold_xin_0.0/run.log (pending) |
-| power | met | schematic | 81.45588 uW (at most 120) at typical xin=-0.5; 3 values from 80.793 to 81.456 |
-| startup | met | schematic | 8.797906 mV (at most 20) at fast_hot; 4 values from 1.3869 to 8.7979 |
-| dc_gain | met | schematic | 57.09845 dB (at least 50) at slow_hot; 4 values from 57.098 to 62.776 |
-| phase_margin | met | schematic | 72.1527 deg (at least 60) at fast_hot; 4 values from 72.153 to 77.159 |
-| cm_phase_margin | met | schematic | 89.7925 deg (at least 60) at fast_hot; 4 values from 89.793 to 91.406 |
-| settling | met | schematic | 0.009809914 % (at most 0.1) at slow_hot; 4 values from 0.00054218 to 0.0098099 |
-| offset | met | schematic | -1.868606 mV (at least -12, at most 12) at fast_hot, 3sigma of 20 samples; 8 values from -1.8686 to 1.7353 |
-| sampling_capacitor | met | schematic | 2.36503 pF (at least 1) at fast_hot; 4 values from 2.365 to 2.8698 |
-| second_phase_margin | met | schematic | 80.3119 deg (at least 60) at slow_cold; 4 values from 80.312 to 82.954 |
-| second_cm_phase_margin | met | schematic | 76.3881 deg (at least 60) at slow_hot; 4 values from 76.388 to 80.021 |
+| density_typical | met | extracted first integrator, other blocks schematic | 0.00625 (at most 0.02) at typical xin=0.5; 3 values from 0 to 0.00625 |
+| density | met | extracted first integrator, other blocks schematic | 0.00625 (at most 0.02) at typical xin=0.5; 12 values from 0 to 0.00625 |
+| power | met | extracted first integrator, other blocks schematic | 79.59531 uW (at most 120) at typical xin=0.0; 3 values from 79.347 to 79.595 |
+| startup | met | extracted first integrator, other blocks schematic | 12.75005 mV (at most 20) at fast_hot; 4 values from 1.0808 to 12.75 |
+| dc_gain | met | extracted | 56.76994 dB (at least 50) at fast_hot; 4 values from 56.77 to 62.5 |
+| phase_margin | met | extracted | 75.7937 deg (at least 60) at fast_hot; 4 values from 75.794 to 79.746 |
+| cm_phase_margin | met | extracted | 89.8381 deg (at least 60) at typical; 4 values from 89.838 to 92.96 |
+| settling | met | extracted | 0.01532053 % (at most 0.1) at fast_hot; 4 values from 0.0078698 to 0.015321 |
+| offset | met | extracted | -2.521629 mV (at least -12, at most 12) at typical, 3sigma of 20 samples; 8 values from -2.5216 to 1.709 |
+| sampling_capacitor | met | extracted | 2.415239 pF (at least 1) at fast_hot; 4 values from 2.4152 to 2.9269 |
+| second_phase_margin | met | extracted first integrator, other blocks schematic | 80.3081 deg (at least 60) at slow_cold; 4 values from 80.308 to 82.951 |
+| second_cm_phase_margin | met | extracted first integrator, other blocks schematic | 76.4543 deg (at least 60) at slow_hot; 4 values from 76.454 to 80.004 |
 | model_agreement | open | not built | there is no [[bench]] named agreement yet (pending) |
 | sndr | open | not built | there is no [[bench]] named model yet (pending) |
 | decimator_match | open | not built | there is no [[bench]] named decimator yet (pending) |
@@ -46,40 +46,27 @@ Figures from the `.ci/run` run of commit 2d31a07 on a clean clone (schematic, 20
 | decimator_setup_slack | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
 | decimator_hold_slack | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
 | decimator_route | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
-| clock_gap | met | schematic | 6.186 ns (at least 3) at typical; 4 values from 6.186 to 10.737 |
-| clock_gap_max | met | schematic | 11.68 ns (at most 30) at slow_hot; 4 values from 6.694 to 11.68 |
-| clock_advance | met | schematic | 6.19 ns (at least 3) at fast_hot; 4 values from 6.19 to 10.85 |
-| clock_advance_max | met | schematic | 10.87 ns (at most 15) at slow_hot; 4 values from 6.202 to 10.87 |
-| select_margin | met | schematic | 11.739 ns (at least 3) at typical; 4 values from 11.739 to 20.668 |
-| latch_lead | met | schematic | 6.28 ns (at least 0) at typical; 4 values from 6.28 to 10.915 |
-| comparator_decision | met | schematic | 2.353 ns (at most 100) at slow_hot; 4 values from 1.26 to 2.353 |
+| clock_gap | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.749 |
+| clock_gap_max | met | schematic | 11.681 ns (at most 30) at slow_hot; 4 values from 6.7 to 11.681 |
+| clock_advance | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.85 |
+| clock_advance_max | met | schematic | 10.867 ns (at most 15) at slow_hot; 4 values from 6.202 to 10.867 |
+| select_margin | met | schematic | 11.74 ns (at least 3) at typical; 4 values from 11.74 to 20.676 |
+| latch_lead | met | schematic | 6.298 ns (at least 0) at typical; 4 values from 6.298 to 10.94 |
+| comparator_decision | met | schematic | 2.354 ns (at most 100) at slow_hot; 4 values from 1.262 to 2.354 |
 | comparator_sign | met | schematic | 0 (at most 0) at typical; 4 values from 0 to 0 |
-| phase1_margin | met | schematic | 72.1527 deg (at least 60) at fast_hot; 4 values from 72.153 to 77.159 |
-| phase1_cm_margin | met | schematic | 92.7939 deg (at least 60) at slow_hot; 4 values from 92.794 to 103.78 |
-| second_phase1_margin | met | schematic | 80.3119 deg (at least 60) at slow_cold; 4 values from 80.312 to 83.022 |
-| second_phase1_cm_margin | met | schematic | 76.3881 deg (at least 60) at slow_hot; 4 values from 76.388 to 80.021 |
-| vcm_buffer_margin | met | schematic | 68.6972 deg (at least 60) at fast_hot; 4 values from 68.697 to 98.6 |
-| points_per_period | met | schematic | 182.766 (at most 300) at slow_cold |
-| power_stretch | stretch | schematic | missed on the schematic: 81.45588 uW (at most 80) at typical xin=-0.5; 3 values from 80.793 to 81.456, 3 outside |
+| dc_gain_swing | met | extracted | 54.30625 dB (at least 50) at slow_hot; 4 values from 54.306 to 61.034 |
+| phase1_margin | met | extracted first integrator, other blocks schematic | 75.7937 deg (at least 60) at fast_hot; 4 values from 75.794 to 79.746 |
+| phase1_cm_margin | met | extracted first integrator, other blocks schematic | 96.7039 deg (at least 60) at slow_hot; 4 values from 96.704 to 102.27 |
+| second_phase1_margin | met | extracted first integrator, other blocks schematic | 80.3081 deg (at least 60) at slow_cold; 4 values from 80.308 to 83.033 |
+| second_phase1_cm_margin | met | extracted first integrator, other blocks schematic | 76.4543 deg (at least 60) at slow_hot; 4 values from 76.454 to 80.004 |
+| vcm_buffer_margin | met | extracted first integrator, other blocks schematic | 68.7225 deg (at least 60) at fast_hot; 4 values from 68.722 to 98.273 |
+| points_per_period | met | extracted first integrator, other blocks schematic | 245.5319 (at most 300) at slow_cold |
+| iterations_per_period | open | extracted first integrator, other blocks schematic | 1017.66 (at most 450) at slow_cold (pending) |
+| wrong_decisions | met | extracted first integrator, other blocks schematic | 0 (at most 0) at typical xin=-0.5; 12 values from 0 to 0 |
+| power_stretch | stretch | extracted first integrator, other blocks schematic | met on the schematic: 79.59531 uW (at most 80) at typical xin=0.0; 3 values from 79.347 to 79.595 |
 | sndr_stretch | stretch | not built | not measured: there is no [[bench]] named model yet |
 
-The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. Every figure in that table comes from the schematic with estimated wire loads, and none comes from the model. The first integrator has been drawn since that run, and its figures on the extracted layout follow.
-
-### Drawn first integrator
-
-These figures come from the extracted layout of the first integrator (the other blocks are schematics), from one run of `signoff sim signoff/modulator.toml integrator_loop integrator_step integrator_offset -j 2` on commit cb0e7d4, with 20 mismatch samples a corner for the offset. The block's own row (`block_settling`) comes from `signoff run signoff/first_integrator.toml -j 2` on the same layout, which ended in SIGNOFF PASS with DRC clean, LVS matched and the planted layout fault caught by LVS.
-
-| Row | typical | slow_cold | slow_hot | fast_hot | Limit |
-|---|---|---|---|---|---|
-| dc_gain (dB) | 61.13 | 62.50 | 56.79 | 56.77 | at least 50 |
-| phase_margin (deg) | 76.50 | 79.75 | 77.80 | 75.80 | at least 60 |
-| cm_phase_margin (deg) | 89.84 | 91.10 | 92.96 | 90.84 | at least 60 |
-| settling (%) | 0.0089 | 0.0127 | 0.0083 | 0.0153 | at most 0.1 |
-| sampling_capacitor (pF) | 2.667 | 2.907 | 2.927 | 2.415 | at least 1 |
-| offset, mean ± 3 sigma (mV) | -1.81 to 1.81 | -1.80 to 1.73 | -1.78 to 1.77 | -1.77 to 1.88 | within ±12 |
-| phase1_margin (deg) | 76.50 | 79.75 | 77.80 | 75.80 | at least 60 |
-| phase1_cm_margin (deg) | 99.20 | 102.27 | 96.70 | 97.96 | at least 60 |
-| block_settling (%) | 0.0068 | 0.0097 | 0.0154 | 0.0121 | at most 0.1 |
+The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. "extracted" marks the rows judged on the drawn first integrator's extracted netlist. "extracted first integrator, other blocks schematic" marks the rows whose bench holds the drawn first integrator beside blocks that are still schematics with estimated wire loads. No figure comes from the model yet. In the same run `signoff/first_integrator.toml` ended in SIGNOFF PASS, with `block_settling` at most 0.0154 % (slow_hot) and an area of 75,810 um2.
 
 ## Tools
 
@@ -108,7 +95,9 @@ Two commands do all the set-up.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item. Before the first integrator was drawn, on a clean clone with an empty HOME and 8 cores, it took 998 s, most of it in the twelve 200-cycle runs of the modulator (about 8 minutes of ngspice analysis time each).
+`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout and signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item.
+
+The run of commit 0d680e5 on a clean clone, with an empty HOME and 8 cores, took 1817 s. Its processes used 218 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 181 of them, 13.0 to 16.9 minutes of ngspice transient analysis each on one thread with eight runs sharing eight cores, and the 20-cycle `modulator_points` run 1.6. On a machine with 2 cores the same work takes at least 109 minutes, close to the 120 minutes that CI may take there, so the long runs must become cheaper before more benches are added (`iterations_per_period` in `signoff/pending`).
 
 ## Benches that no row uses
 
