@@ -68,33 +68,8 @@ foreach side -x1_side_p_min x1_side_n_max -x1_side_n_min
 end
 print x1_peak_v x1_side_peak_v
 
-* compare every decision after the release with the sign of x2 at its latch edge
-* The window is every cycle from the release to the end, and a cycle counts only where
-* |x2| exceeds 20 mV at the latch edge. D is read halfway to the next latch edge.
-let x2 = v(xdut.x2p) - v(xdut.x2n)
-let latch_half = v(vdd)[0]/2
-let wrong_decisions = 0
-let decided = 0
-let cycle = 0
-while cycle < cycles
-  let edge = release + cycle*period
-  let edge_stop = edge + period/2
-  meas tran latch_time when v(xdut.latch)=latch_half rise=1 from=$&edge to=$&edge_stop > /dev/null
-  meas tran x2_latch find x2 at=$&latch_time > /dev/null
-  let read_time = latch_time + period/2
-  meas tran d_read find v(dout) at=$&read_time > /dev/null
-  if abs(x2_latch) > 0.02
-    let decided = decided + 1
-    if (x2_latch > 0) & (d_read < latch_half)
-      let wrong_decisions = wrong_decisions + 1
-    end
-    if (x2_latch < 0) & (d_read > latch_half)
-      let wrong_decisions = wrong_decisions + 1
-    end
-  end
-  let cycle = cycle + 1
-end
-print decided wrong_decisions
+* decisions against the sign of x2
+.include decisions.inc
 
 * sample DOUT at the end of each phase 2 of the counted cycles
 linearize v(dout) v(vdd) v(xin_value) v(cycles_value) v(release_value) v(period_value)
