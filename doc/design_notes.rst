@@ -486,3 +486,28 @@ Outputs beside the floating gates lowered the DC gain
    The outputs now take the outer tracks of each side and the gates lie next
    to the quiet nets, which gave 56.77 dB at fast_hot.
 
+
+Error model
+-----------
+
+Gates of the noise deck drifted through their bias resistor
+   The level-shift attenuation is measured with the OTA's gates behind C_LS
+   and tied to their bias through a noiseless resistor. With 1 Tohm the gate
+   leakage moved the gates by hundreds of millivolts, and the summing-node
+   noise came out eight times too high. The resistor is 1 Gohm, which is still
+   3000 times the impedance of C_LS at the 100 kHz of the measurement.
+
+Time constant fit took the next clock edge
+   The step's final value was read at the last point of phase 2, where the
+   next clock edge had already moved the output by 0.4 mV, and the fit of the
+   tail gave 1.1 us. The final value is now read 20 ns before phase 2 ends,
+   and the tail is fitted between 2 % and 0.05 % within the first 300 ns.
+
+OTA 1/f noise is over its budget line
+   Referred to the summing node, the first OTA's 1/f noise from 7.6 Hz to
+   1 kHz is 0.8e-10 to 1.6e-10 V² at the four corners (model runs, extracted
+   first integrator), against a budget line of 3.6e-11 V². The ``sndr`` row is
+   still met with 1.4 to 4.1 dB to spare, but the margin line of the budget is
+   used up. Larger input devices (about 100 um² for each NMOS and 140 um² for
+   each PMOS branch instead of 48 and 68) are expected to bring it toward its
+   line, since 1/f noise falls with gate area. This has not been simulated.

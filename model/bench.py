@@ -21,6 +21,26 @@ AMPLITUDE = 0.5
 SEED = 1
 
 
+def dc_loop_parameters(values):
+    """Loop of the model from the figures of dc_parameters alone: gain, leak, ratios and offset."""
+    def stage(index, coefficient, reference):
+        return Integrator(
+            a=coefficient,
+            b=reference,
+            gain=10 ** (values[f"gain{index}_db"] / 20),
+            gain_swing=10 ** (values[f"gain{index}_swing_db"] / 20),
+            swing=abs(values[f"swing{index}_output"]) / FULL_SCALE,
+        )
+
+    a1 = (values["a1_p"] + values["a1_n"]) / 2
+    return LoopParameters(
+        first=stage(1, a1, a1),
+        second=stage(2, (values["a2_p"] + values["a2_n"]) / 2, (values["b2_p"] + values["b2_n"]) / 2),
+        comparator_offset=1e-3 * values["comparator_offset_mv"] / FULL_SCALE,
+        side_mismatch=(values["a1_p"] - values["a1_n"]) / (2 * a1),
+    )
+
+
 def loop_parameters(values, celsius):
     """Loop of the model from the figures of the decks."""
     a1 = (values["a1_p"] + values["a1_n"]) / 2

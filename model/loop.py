@@ -137,3 +137,20 @@ def _ideal(inputs, bits):
         x1 += A1 * inputs[n] - B1 * v
         x2 += A2 * sampled - B2 * v
     return bits
+
+
+def dc_density(params, xin, cycles=200, counted=160):
+    """Density of ones over the last counted of cycles from reset, at a DC input xin."""
+    if not 0 < counted <= cycles:
+        raise ValueError("counted must lie between 1 and cycles")
+    if params is not None:
+        # Keep only what a DC density depends on, so the run has no noise
+        params = LoopParameters(
+            first=params.first,
+            second=params.second,
+            comparator_offset=params.comparator_offset,
+            common_mode=params.common_mode,
+            side_mismatch=params.side_mismatch,
+        )
+    bits = simulate(np.full(cycles, float(xin)), params)
+    return float(np.mean(bits[-counted:]))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.loop import A1, A2, B2, Integrator, LoopParameters, flicker_sequence, simulate
+from model.loop import A1, A2, B2, Integrator, LoopParameters, dc_density, flicker_sequence, simulate
 from model.parameters import mismatch_header, noise_fit
 from model.sndr import coherent_tone, sndr
 
@@ -139,3 +139,19 @@ def test_mismatch_header():
     assert "seed=77" in text and changed == 2
     with pytest.raises(RuntimeError):
         mismatch_header(".lib /kit/cornerDIO.lib dio_ss\n.option seed=1", 77)
+
+
+def test_dc_density_from_reset():
+    for level in (-0.5, 0.0, 0.5):
+        assert dc_density(None, level) == pytest.approx((1 + level) / 2, abs=0.02)
+
+
+def test_dc_density_ignores_noise():
+    noisy = LoopParameters(input_noise_rms=0.1, flicker_coefficient=1e-3)
+    assert dc_density(noisy, 0.3) == dc_density(LoopParameters(), 0.3)
+
+
+def test_dc_density_follows_gain():
+    # A leaky first integrator leaves a DC error, which moves the density
+    leaky = LoopParameters(first=Integrator(A1, A1, gain=5.0, gain_swing=5.0))
+    assert dc_density(leaky, 0.5, cycles=2000, counted=1600) != pytest.approx(0.75, abs=1e-3)
