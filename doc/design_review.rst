@@ -23,8 +23,8 @@ the right names the row, bench or test that now covers each case.
      - serious
      - Cr = 2 pF and C_LS = 4 pF per gate, and a budget line of 3.0e-11 V2.
        The model is to take Cr and C_LS from the netlist.
-     - The error model, which comes later and is listed in
-       ``signoff/pending``, and the ``sndr`` row.
+     - The refresh term of the error model (``doc/model.rst``), its test in
+       ``tests/test_model.py``, and the ``sndr`` row.
    * - 2
      - OTA noise was referred to the gates. Through the level shift
        (a = 0.8) the summing node sees 1.56 times more, and the mirrors add
@@ -33,8 +33,9 @@ the right names the row, bench or test that now covers each case.
      - Noise is budgeted at the summing node, ``.noise`` is divided by a2
        with the mirrors included, and the input devices are about 100 um2
        (NMOS) and 140 um2 (PMOS).
-     - The error model, which comes later and is listed in
-       ``signoff/pending``, and the ``sndr`` row.
+     - The noise deck of the error model, which divides ``.noise`` by the
+       measured a², and the ``sndr`` row. The 1/f noise is still two to four
+       times its budget line (design notes).
    * - 3
      - Settling assumed 0.5 pF at the summing node and no attenuation. With
        1.3 pF and a = 0.8 at 100 uS, 0.1 % takes 334 ns against 300 ns.
@@ -214,7 +215,8 @@ the work that followed added cases 18 to 22.
      - The model is to write its mismatch decks with the kit's
        ``_mismatch`` sections and its own seeds, and fail when all samples
        agree.
-     - The error model, not built yet (``signoff/pending``).
+     - ``model_mismatch.sp`` of the error model, with seed 20250 and six
+       instances, and its test of the header copy in ``tests/test_model.py``.
    * - 22
      - CI passes 120 minutes on 2 cores unless the long runs get cheaper.
      - serious
