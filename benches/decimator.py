@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# Decimator against the model
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import decimator, loop  # noqa: E402
+
+SEED = 0
+SAMPLE_RATE = 500e3
+WORDS = 100
+LENGTH = (WORDS + decimator.FILL_WORDS) * decimator.RATIO
+TONE_AMPLITUDE = 0.5
+TONE_CYCLES = 5
+
+SOURCES = [ROOT / "rtl" / "decimator.sv", ROOT / "benches" / "decimator_tb.sv"]
+
+
+def inputs():
+    """Tone and DC inputs in fractions of full scale, one a clock."""
+    time = np.arange(LENGTH)
+    tone = TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_CYCLES * time / LENGTH)
+    streams = {"tone": tone}
+    for level in (-0.5, 0.0, 0.5):
+        streams[f"dc{level:+.1f}"] = np.full(LENGTH, level)
+    return streams
+
+
+def write_stimulus(path, bitstreams):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(f"{len(bitstreams)}\n")
+        for bits in bitstreams:
+            handle.write(f"{len(bits)}\n")
+            handle.write("\n".join(str(int(bit)) for bit in bits))
+            handle.write("\n")
+
+
+def read_words(path, streams):
+    words = [[] for _ in range(streams)]
+    with open(path, encoding="ascii") as handle:
+        for number, line in enumerate(handle, 1):
+            match = re.fullmatch(r"(\d+) ([01xzXZ]{%d})" % decimator.WIDTH, line.strip())
+            if not match or int(match[1]) >= streams:
+                raise ValueError(f"{path}:{number}: unreadable word line '{line.strip()}'")
+            words[int(match[1])].append(match[2])
+    return words
+
+
+def to_binary(word):
+    return format(int(word) & (decimator.MODULUS - 1), f"0{decimator.WIDTH}b")
+
+
+def read_figure(text, name):
+    matches = re.findall(rf"^{name} = (\d+)\s*$", text, flags=re.MULTILINE)
+    if len(matches) != 1:
+        raise ValueError(f"expected one '{name}' line from the testbench, found {len(matches)}")
+    return int(matches[0])
+
+
+def run(command, log):
+    print("running " + " ".join(str(part) for part in command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout[-2000:] + result.stderr[-2000:])
+        raise RuntimeError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else ""))
+    if not str(folder) or str(folder) == ".":
+        print("decimator: error: no run folder (set SIGNOFF_DIR or name it)", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Make the bitstreams of the ideal loop with a fixed seed
+    streams = inputs()
+    bitstreams = []
+    for name, x in streams.items():
+        bits = loop.simulate(x, seed=SEED)
+        bitstreams.append(bits)
+        print(f"{name}: {len(bits)} bits, ones density {bits.mean():.4f}", flush=True)
+    stimulus = folder / "decimator_bits.txt"
+    write_stimulus(stimulus, bitstreams)
+
+    # Compile and run the testbench in Icarus
+    words_path = folder / "decimator_words.txt"
+    words_path.unlink(missing_ok=True)
+    binary = folder / "decimator_tb.vvp"
+    try:
+        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, SOURCES)], folder / "iverilog.log")
+        text = run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+words={words_path}"], folder / "vvp.log")
+        unknown = read_figure(text, "unknown_outputs")
+        samples = read_figure(text, "samples")
+        received = read_words(words_path, len(bitstreams))
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"decimator: error: {error}", file=sys.stderr)
+        return 1
+    if samples == 0:
+        print("decimator: error: the reset test sampled no output", file=sys.stderr)
+        return 1
+    print(f"reset test: {unknown} unknown output bits in {samples} samples", flush=True)
+
+    # Compare every word with the model's, bit for bit
+    mismatches = 0
+    total = 0
+    for (name, _), bits, got in zip(streams.items(), bitstreams, received):
+        expected = [to_binary(word) for word in decimator.decimate(bits)]
+        if not got:
+            print(f"decimator: error: no word came out for {name}", file=sys.stderr)
+            return 1
+        if len(got) != len(expected):
+            print(f"decimator: error: {name} gave {len(got)} words, the model {len(expected)}", file=sys.stderr)
+            return 1
+        wrong = [index for index, pair in enumerate(zip(got, expected)) if pair[0] != pair[1]]
+        for index in wrong[:3]:
+            print(f"{name}: word {index} is {got[index]}, the model's {expected[index]}")
+        print(f"{name}: {len(got)} words, {len(wrong)} differ", flush=True)
+        mismatches += len(wrong)
+        total += len(got)
+
+    print(f"words = {total}")
+    print(f"mismatches = {mismatches}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
