@@ -2,6 +2,7 @@
 # Decimator through the stock flow
 set -euo pipefail
 
+: "${FLOW_HOME:?must name the flow folder of OpenROAD-flow-scripts}"
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
@@ -9,7 +10,6 @@ work=$(cd "$work" && pwd)/orfs
 rm -rf "$work"
 mkdir -p "$work"
 
-: "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts' flow folder}"
 for tool in yosys openroad klayout make python3; do
   command -v "$tool" >/dev/null || { echo "flow: error: missing tool $tool" >&2; exit 1; }
 done
@@ -21,7 +21,8 @@ status=0
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" DECIMATOR_ROOT="$root" \
   WORK_HOME="$work" NUM_CORES=1 finish >"$work/flow.log" 2>&1 || status=$?
-echo "flow took $(( $(date +%s) - start )) s of wall time, $(times | tail -n 1) of CPU time (user, system)"
+times >"$work/cpu_time.txt"
+echo "flow took $(( $(date +%s) - start )) s of wall time and $(tail -n 1 "$work/cpu_time.txt") of CPU time (user, system)"
 if [ "$status" -ne 0 ]; then
   tail -n 30 "$work/flow.log"
   echo "flow: error: make exited with $status, see $work/flow.log" >&2

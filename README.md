@@ -79,6 +79,8 @@ The project needs these on the machine:
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models, PCells and the DRC deck |
 | KLayout | draws the layout from the kit's PCells (`make layout`) |
 | Python 3 with venv, make, patch | post scripts, tests and planted faults |
+| Icarus Verilog (`iverilog`, `vvp`) | the decimator's testbench (`decimator` bench) |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the decimator through the stock flow on ihp-sg13g2 (`decimator_flow` bench, `flow/run.sh`) |
 
 `make setup` builds a Python environment in `build/env` from `requirements.txt` (numpy, scipy, pytest and matplotlib from PyPI).
 
