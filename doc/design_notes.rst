@@ -486,3 +486,25 @@ Outputs beside the floating gates lowered the DC gain
    The outputs now take the outer tracks of each side and the gates lie next
    to the quiet nets, which gave 56.77 dB at fast_hot.
 
+
+Decimator
+---------
+
+Platform tracks slowed pin access
+   With the platform's own routing tracks, pin access in global routing had
+   not finished after about 2 minutes on one thread, against 28 s with the
+   tracks of ``flow/make_tracks.tcl`` (0.48 um in x and 0.42 um in y, on the
+   cells' grid). That run was stopped, and the flow keeps its own tracks.
+
+Flow script reported no CPU time
+   The first flow bench printed 0 s of CPU time, because ``times`` ran inside
+   a command substitution, which is a subshell with no children. The script
+   now writes ``times`` to a file from its own shell.
+
+A short first integrator is not caught
+   On a copy whose first integrator was one bit short, the ``decimator``
+   bench gave 0 mismatches. That integrator moves by at most one a clock, so
+   it stays inside ±2^23 over the bench's 25,750 bits, while in operation it
+   would wrap after about 17 s of a full-scale input. The planted fault
+   shortens the third comb's delay instead, which the bench catches, and
+   every register keeps the full 25 bits.
