@@ -511,3 +511,25 @@ OTA 1/f noise is over its budget line
    used up. Larger input devices (about 100 um² for each NMOS and 140 um² for
    each PMOS branch instead of 48 and 68) are expected to bring it toward its
    line, since 1/f noise falls with gate area. This has not been simulated.
+
+Decimator
+---------
+
+Platform tracks slowed pin access
+   With the platform's own routing tracks, pin access in global routing had
+   not finished after about 2 minutes on one thread, against 28 s with the
+   tracks of ``flow/make_tracks.tcl`` (0.48 um in x and 0.42 um in y, on the
+   cells' grid). That run was stopped, and the flow keeps its own tracks.
+
+Flow script reported no CPU time
+   The first flow bench printed 0 s of CPU time, because ``times`` ran inside
+   a command substitution, which is a subshell with no children. The script
+   now writes ``times`` to a file from its own shell.
+
+A short first integrator is not caught
+   On a copy whose first integrator was one bit short, the ``decimator``
+   bench gave 0 mismatches. That integrator moves by at most one a clock, so
+   it stays inside ±2^23 over the bench's 25,750 bits, while in operation it
+   would wrap after about 17 s of a full-scale input. The planted fault
+   shortens the third comb's delay instead, which the bench catches, and
+   every register keeps the full 25 bits.
