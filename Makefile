@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout picture run test signoff pytest points crossings clean
+.PHONY: setup layout picture run test signoff pytest points crossings agreement plots clean
 
 setup: $(ENV)/.done
 
@@ -70,7 +70,16 @@ points: setup
 crossings: setup layout
 	crossings/run.sh $(JOBS)
 
+# Error model against the transistors, twelve 200-cycle runs, outside CI
+agreement: setup layout
+	signoff sim agreement/agreement.toml agreement -j $(JOBS) --out build/agreement
+
+# Plots of the datasheet from the sign-off run in build/signoff/modulator
+# RUN names that run on each plot, as in: make plots RUN="the CI run of commit abc1234"
+plots: setup
+	$(PYTHON) doc/plots.py --run build/signoff/modulator --name "$(RUN)"
+
 FORCE:
 
 clean:
-	rm -rf build/signoff build/run build/points build/crossings build/gds build/lvs
+	rm -rf build/signoff build/run build/points build/crossings build/agreement build/gds build/lvs

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-# rows that an error model judges once it exists, every other row is a transistor bench
+# rows that the error model judges, and rows of the decimator; every other row is a transistor bench
 MODEL_ROWS = {"model_agreement", "sndr", "sndr_stretch"}
 LOGIC_ROWS = {"decimator_match", "decimator_reset", "decimator_setup_slack",
               "decimator_hold_slack", "decimator_route"}
@@ -35,9 +35,9 @@ def drawn_benches(config):
     return drawn, benches
 
 
-def source(name, status, figures, drawn, benches):
-    if status == "fail" and name in MODEL_ROWS | LOGIC_ROWS:
-        return "not built"
+def source(name, status, figures, drawn, benches, text=""):
+    if "no [[bench]] named" in text:
+        return "not run here"
     if name in MODEL_ROWS:
         return "model"
     if name in LOGIC_ROWS:
@@ -85,14 +85,14 @@ def main():
         text = item["text"].replace("|", "/")
         if "pending" in item:
             text += " (pending)"
-        print(f"| {item['name']} | {status} | {source(item['name'], item['status'], figures, drawn, benches)} | {text} |")
+        print(f"| {item['name']} | {status} | {source(item['name'], item['status'], figures, drawn, benches, text)} | {text} |")
 
     # add the stretch rows, which gate nothing
     for note in spec.get("notes", []):
         if not note.startswith("stretch row "):
             continue
         name, _, text = note[len("stretch row "):].partition(", ")
-        built = "not built" if "no [[bench]]" in text else source(name, "pass", figures, drawn, benches)
+        built = source(name, "pass", figures, drawn, benches, text)
         print(f"| {name} | stretch | {built} | {text.replace('|', '/')} |")
 
 

@@ -55,6 +55,8 @@ setup = metric(finish, "finish__timing__setup__ws")
 hold = metric(finish, "finish__timing__hold__ws")
 violations = metric(route, "detailedroute__route__drc_errors")
 antennas = metric(route, "detailedroute__antenna__violating__nets")
+cell_area = metric(finish, "finish__design__instance__area__stdcell")
+die_area = metric(finish, "finish__design__die__area")
 
 # Both corners must be in the final timing
 log = (logs / "6_report.log").read_text()
@@ -74,4 +76,6 @@ print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
 print(f"route_violations = {violations:.0f}")
 print(f"antenna_violations = {antennas:.0f}")
+print(f"cell_area_um2 = {cell_area:.1f}")
+print(f"die_area_um2 = {die_area:.1f}")
 PYTHON
