@@ -46,7 +46,7 @@ Results
 -------
 
 These figures come from ``make agreement`` on the netlists, benches and model
-of commit 6d4c3e5 with the agreement bench added, on 6 cores (2026-12-23,
+of commit a07c252, on 6 cores (2026-12-23,
 1693 s of wall time, 9877 s of CPU time). The first integrator is its
 extracted layout and the other blocks are schematics with estimated wire
 loads. Both rows were met at every point.

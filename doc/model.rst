@@ -134,7 +134,10 @@ checks the SNDR code on synthetic tones with known noise and on missing,
 empty and truncated bitstreams.
 
 The model's densities are compared with the transistors by the
-``model_agreement`` row, which is not built yet.
+``agreement`` bench and the ``model_agreement`` row, which runs outside CI
+because of its CPU time (``doc/agreement.rst``). In its run of commit
+a07c252 the densities agreed within 0.0125 at every corner and input,
+against 0.015.
 
 Results
 -------
@@ -222,3 +225,15 @@ command.
 Every corner meets the 84 dB row. None reaches the 90 dB stretch. The OTA's
 1/f noise is the largest term at every corner, and it is two to four times
 its budget line of 3.6e-11 V² (see the design notes).
+
+Planted fault
+-------------
+
+``tests/faults/second_reference_capacitor_half.patch`` sizes both reference
+capacitors of the second integrator for b2 = a1·a2 (0.05 pF), without the
+factor of 2 that the loop's double zero needs. The model reads Cb2 from the
+netlist, so the noise transfer loses its double zero at DC and the ``sndr`` row
+must fail.
+On a copy with the patch, ``signoff sim signoff/modulator.toml model
+--corner typical`` gave 58.06 dB against 87.15 dB on the design (commit
+6d4c3e5).
