@@ -24,16 +24,18 @@ with every noise term left out.
 Why it runs outside CI
 ----------------------
 
-A 200-cycle run costs 12 to 15 CPU-minutes, because it takes about 1000
+A 200-cycle run costs 10 to 15 CPU-minutes, because it takes about 1000
 Newton iterations a period and 92 % of its time is device evaluation
-(``iterations_per_period`` in ``signoff/pending``, and its attempts). The
-twelve runs of this bench cost 165 CPU-minutes in the run below. CI already
-spends about 235 CPU-minutes, so on a machine with 2 cores it takes close to
-the 120 minutes that it may take there, and the agreement bench would add
-more than 80 minutes. The bench therefore has its own configuration,
-``agreement/agreement.toml``, which includes the locked limits and lists the
-same cells, drawn cell and simulator options as ``signoff/modulator.toml``
-(``tests/test_agreement.py`` checks that they agree). Run it with::
+(``iterations_per_period`` in ``signoff/pending``, and its attempts). The CI
+run of commit ffdbcaf, held to 2 cores, took 87 minutes and 169 CPU-minutes,
+of which the twelve long runs of the ``modulator`` bench took 129. This
+bench's twelve runs would add about as much again and take CI to about 150
+minutes on such a machine, against the 120 that it may take there. The bench
+therefore has its own configuration, ``agreement/agreement.toml``, which
+includes the locked limits and lists the same cells, drawn cell and
+simulator options as ``signoff/modulator.toml`` (``tests/test_agreement.py``
+checks that they agree).
+Run it with::
 
    make agreement
 

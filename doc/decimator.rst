@@ -198,7 +198,10 @@ output delay of 400 ns. In
 (the RTL and flow settings of commit 3577e64) the flow gave a setup slack of
 1599.01 ns, a hold slack of 0.0934 ns, 0 routing violations and 0 antenna
 violations. The block has 188 flip-flops and 1,805 placed instances, 176 of them buffers
-added for timing and fanout.
+added for timing and fanout. The script also prints the standard-cell area
+(``cell_area_um2``) and the die area (``die_area_um2``) from the final
+report. The CI run of commit ffdbcaf gave the same slack and violations,
+26,165.5 um2 of cells on a die of 83,004.5 um2, and took 3.5 CPU-minutes.
 That run took 265 s of wall time and 4 min 31 s of CPU time on one core,
 about 2.5 min of it in detailed routing and 0.6 min in global routing, most
 of which is pin access. The flow writes GDS and ODB files under its work

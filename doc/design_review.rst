@@ -5,7 +5,10 @@ The plan was reviewed before design work began, by reviewers who worked
 concrete cases through it by hand and with ideal difference equations. Each
 finding below was fixed in the plan before the circuits were drawn. A second
 reading of the plan and the specification added the last case. The column on
-the right names the row, bench or test that now covers each case.
+the right names the row, bench or test that now covers each case. Unless an
+entry names another run, it was judged in the CI run of commit ffdbcaf
+(``.ci/run`` on a clean clone, 2026-12-23), where every row met its limit but
+the two that stand open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +117,8 @@ The landed first circuit was read as a design review: the netlists, the
 main benches, a clean-clone CI run, and short runs of the modulator bench
 at typical, xin = 0.5, with x1, x2, the summing nodes, the gates, the CMFB
 control and the comparator's nodes saved. A later reading of the plan and
-the work that followed added cases 18 to 22.
+the work that followed added cases 18 to 22. As above, an entry that names no
+other run was judged in the CI run of commit ffdbcaf.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +142,8 @@ the work that followed added cases 18 to 22.
        the comparator never decides a zero input. The long runs count the
        wrong decisions.
      - ``wrong_decisions`` row at every corner and input, 0 in all twelve
-       runs of the CI run of commit bb4dedd (extracted first integrator).
+       runs of the CI runs of commits bb4dedd and ffdbcaf (extracted first
+       integrator).
    * - 13
      - Three of the twelve long runs stopped with a NaN Newton iterate 17
        to 23 ns after a rising clock edge. The global ``cshunt`` of 10 fF
@@ -146,9 +151,9 @@ the work that followed added cases 18 to 22.
      - serious
      - ``cshunt`` is dropped, and the breakpoints of case 12 cover the
        clock events, the clock input's ramp included.
-     - ``density`` at every corner. All twelve runs of the CI run of commit
-       bb4dedd went through. On the schematic two still stopped (design
-       notes).
+     - ``density`` at every corner. All twelve runs of the CI runs of
+       commits bb4dedd and ffdbcaf went through. On the schematic two still
+       stopped (design notes).
    * - 14
      - A long run cost twice its budget, about 900 Newton iterations a
        period and 8.5 CPU-minutes, with 92 % of it in device evaluation.
@@ -156,7 +161,9 @@ the work that followed added cases 18 to 22.
      - Counted by ngspice's transient iterations over the periods run, and
        held to 450 a period at slow_cold. The breakpoints that keep the
        runs from stopping raise the count to about 1000 (four recorded
-       attempts), and a run takes 14 to 16 CPU-minutes.
+       attempts), and a run takes 14 to 16 CPU-minutes with eight runs on
+       eight cores, and 10 to 12 with two runs on two cores (CI run of
+       commit ffdbcaf).
      - ``iterations_per_period`` row, open in ``signoff/pending``, and the
        CPU time of CI in the README.
    * - 15
@@ -177,12 +184,13 @@ the work that followed added cases 18 to 22.
      - The first integrator is now simulated from its flat extracted
        netlist, so only the second integrator defines the shared
        subcircuits in every configuration under ``signoff/``.
-     - CI run logs without the redefinition warning.
+     - The logs of the CI run of commit ffdbcaf, none of which holds a
+       redefinition warning.
    * - 17
      - The loop-gain script opened with 186 lines of usage text.
      - style
      - The text moved to ``doc/loop_gain.rst``.
-     - none needed
+     - none needed, as no run bears on it
    * - 18
      - A ``tool:`` row on ``density`` alone would leave CI failing, because
        a stopped run voids every figure of that run.
@@ -221,5 +229,8 @@ the work that followed added cases 18 to 22.
      - CI passes 120 minutes on 2 cores unless the long runs get cheaper.
      - serious
      - The CPU time of CI and its wall time on 2 cores are recorded in the
-       README. The agreement bench takes DC parameters only.
-     - README, and the error model's agreement bench, not built yet.
+       README. The agreement bench takes DC parameters only, and runs outside
+       CI because its twelve transistor runs cost 165 CPU-minutes.
+     - README, the agreement bench (``make agreement``, run of commit
+       a07c252 in ``doc/agreement.rst``), and ``model_agreement`` in
+       ``signoff/pending``.

@@ -37,6 +37,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 LOOP_LINE = re.compile(rf"^\s+({NUMBER}) Hz\s+\|T\|\s+({NUMBER}) dB\s+phase\s+({NUMBER}) deg$")
 LEVELS_DBFS = [-100, -90, -80, -70, -60, -50, -40, -30, -20, -12, -9, -6.02, -4.5, -3, -2]
+TOLERANCE_DB = 0.5
 SIZE = (6.0, 3.4)
 DPI = 100
 
@@ -110,10 +111,20 @@ def tone_run(loop, amplitude, samples=bench.SAMPLES, settle=bench.SETTLE_CYCLES,
     return simulate(inputs, loop, seed=seed)[settle:], tone
 
 
+def finish(figure, source, path):
+    """Write the figure with a line on where its data came from."""
+    figure.text(0.01, 0.01, source, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def plot_spectrum(loop, corner, sndr_db, run_name, path):
     bits, tone = tone_run(loop, bench.AMPLITUDE)
     result = sndr(bits, tone, samples=bench.SAMPLES)
-    if abs(result - sndr_db) > 0.05:
+    # The parameters are read back as printed, to 6 digits, which changes the loop's bit
+    # pattern and so its noise by a few tenths of a dB, so only a larger gap means a misread.
+    if abs(result - sndr_db) > TOLERANCE_DB:
         raise PlotError(f"the model gives {result:.2f} dB here and {sndr_db:.2f} dB in the run")
     # Scaled so that a tone reads its own level: full scale is a sine of amplitude 1
     values = 2.0 * bits - 1.0
@@ -132,11 +143,8 @@ def plot_spectrum(loop, corner, sndr_db, run_name, path):
     axes.set_title(f"Output spectrum, -6 dBFS at {tone:.0f} Hz, model at {corner}: SNDR {result:.1f} dB",
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.01, f"error model, parameters of {run_name}; 65,536 samples, Blackman-Harris, scaled for the tone",
-                fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, f"error model, parameters of {run_name}, where sndr gave {sndr_db:.2f} dB; "
+                   "65,536 samples, Blackman-Harris, scaled for the tone", path)
     return result
 
 
@@ -158,11 +166,7 @@ def plot_sndr_curve(loop, corner, run_name, path):
     axes.set_title("SNDR against input level, OSR 250", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    figure.text(0.01, 0.01, f"error model, parameters of {run_name}; 65,536 samples a level",
-                fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, f"error model, parameters of {run_name}; 65,536 samples a level", path)
     return dict(zip(LEVELS_DBFS, modelled))
 
 
@@ -182,11 +186,7 @@ def plot_loop_gain(run, run_name, path):
     top.legend(fontsize=7)
     for axes in (top, bottom):
         axes.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.01, f"extracted first integrator, integrator_loop bench of {run_name}",
-                fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, f"extracted first integrator, integrator_loop bench of {run_name}", path)
 
 
 def main():
@@ -205,7 +205,7 @@ def main():
     except (PlotError, OSError, KeyError, ValueError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
-    print(f"plots: worst corner of sndr is {corner}, {result:.2f} dB at -6 dBFS")
+    print(f"plots: worst corner of sndr is {corner}, {sndr_db:.2f} dB in the run and {result:.2f} dB here")
     print("plots: SNDR of the model at " + ", ".join(f"{level:g} dBFS {value:.1f} dB" for level, value in curve.items()))
     peak = max(curve, key=curve.get)
     print(f"plots: peak SNDR {curve[peak]:.1f} dB at {peak:g} dBFS")

@@ -1,6 +1,6 @@
 # inshore-gauge
 
-inshore-gauge is a second-order, one-bit, discrete-time sigma-delta modulator on IHP SG13G2 for rail and current telemetry in a power-management chip. It samples a ±0.6 V differential input at 500 kHz, and its bitstream is meant for a sinc3 decimator by 250 (OSR 250, a 1 kHz band). The first integrator uses a class-AB, double-balanced, pseudo-differential OTA whose NMOS and PMOS input gates sit on switched-capacitor level shifts, so the stack fits 1.08 V at slow_cold. It runs from 1.08 to 1.32 V and from -40 to 125 °C, with sg13_lv MOS, cap_cmim and rppd only.
+inshore-gauge is a second-order, one-bit, discrete-time sigma-delta modulator on IHP SG13G2 for rail and current telemetry in a power-management chip. It samples a ±0.6 V differential input at 500 kHz (OSR 250, a 1 kHz band). The first integrator uses a class-AB, double-balanced, pseudo-differential OTA whose NMOS and PMOS input gates sit on switched-capacitor level shifts, so the stack fits 1.08 V at slow_cold. It runs from 1.08 to 1.32 V and from -40 to 125 °C, with sg13_lv MOS, cap_cmim and rppd only. A sinc3 decimator by 250 in SystemVerilog (`rtl/decimator.sv`) turns the bitstream into 25-bit words at 2 kS/s, and a Python error model (`model/`) gives the SNDR from block simulations at each corner. The datasheet is `doc/datasheet.md`.
 
 ```
             CLK ─► clock_generator ─► φ1 φ1d φ2 φ2d (+ complements), latch clock
@@ -19,11 +19,13 @@ The first integrator is drawn (`layout/first_integrator.py`, picture by `make pi
 
 ## Status
 
-The first integrator is drawn, and every bench that holds it simulates its extracted layout. Every other block of the modulator is a first cut on transistors, simulated as a schematic with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, and its density meets 0.02 everywhere. The sinc3 decimator, the error model and the datasheet are not built yet, and `signoff/pending` lists them with every row that is still open, among them `iterations_per_period`: a long run takes about 1000 Newton iterations a period against 450. The modulator's sign-off ends in SIGNOFF OPEN until that list is empty. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
+The first integrator is drawn, and every bench that holds it simulates its extracted layout. The other blocks of the modulator are first cuts on transistors, simulated as schematics with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, and its density meets 0.02 everywhere. The error model meets the 84 dB `sndr` row at every corner (85.38 dB at fast_hot), but not the 90 dB stretch. The decimator matches the model's bit for bit, passes its reset test, and closes the stock flow at slow and fast corners with no routing violation. The datasheet is `doc/datasheet.md`.
+
+Two rows stay open in `signoff/pending`, so the modulator's sign-off ends in SIGNOFF OPEN. `iterations_per_period` is out of reach: a long run takes about 1000 Newton iterations a period against 450, and five recorded attempts show why (`doc/attempts/`). `model_agreement` is met at all twelve points in its own run (`make agreement`, `doc/agreement.rst`), but that bench runs outside CI because of its CPU time. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
 
 ## Results
 
-Figures from the `.ci/run` run of commit 0d680e5 on a clean clone (2026-12-23), verdict OPEN.
+Figures from the CI run of commit ffdbcaf (.ci/run on a clean clone, 2 cores, 2026-12-23), verdict OPEN.
 
 | Row | Status | From | Worst value, limit and where |
 |---|---|---|---|
@@ -39,13 +41,13 @@ Figures from the `.ci/run` run of commit 0d680e5 on a clean clone (2026-12-23), 
 | sampling_capacitor | met | extracted | 2.415239 pF (at least 1) at fast_hot; 4 values from 2.4152 to 2.9269 |
 | second_phase_margin | met | extracted first integrator, other blocks schematic | 80.3081 deg (at least 60) at slow_cold; 4 values from 80.308 to 82.951 |
 | second_cm_phase_margin | met | extracted first integrator, other blocks schematic | 76.4543 deg (at least 60) at slow_hot; 4 values from 76.454 to 80.004 |
-| model_agreement | open | not built | there is no [[bench]] named agreement yet (pending) |
-| sndr | open | not built | there is no [[bench]] named model yet (pending) |
-| decimator_match | open | not built | there is no [[bench]] named decimator yet (pending) |
-| decimator_reset | open | not built | there is no [[bench]] named decimator yet (pending) |
-| decimator_setup_slack | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
-| decimator_hold_slack | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
-| decimator_route | open | not built | there is no [[bench]] named decimator_flow yet (pending) |
+| model_agreement | open | not run here | there is no [[bench]] named agreement yet (pending) |
+| sndr | met | model | 85.38 dB (at least 84) at fast_hot; 4 values from 85.38 to 88.09 |
+| decimator_match | met | logic | 0 (at most 0) at typical |
+| decimator_reset | met | logic | 0 (at most 0) at typical |
+| decimator_setup_slack | met | logic | 1599.01 ns (at least 0) at typical |
+| decimator_hold_slack | met | logic | 0.0934 ns (at least 0) at typical |
+| decimator_route | met | logic | 0 (at most 0) at typical |
 | clock_gap | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.749 |
 | clock_gap_max | met | schematic | 11.681 ns (at most 30) at slow_hot; 4 values from 6.7 to 11.681 |
 | clock_advance | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.85 |
@@ -64,9 +66,9 @@ Figures from the `.ci/run` run of commit 0d680e5 on a clean clone (2026-12-23), 
 | iterations_per_period | open | extracted first integrator, other blocks schematic | 1017.66 (at most 450) at slow_cold (pending) |
 | wrong_decisions | met | extracted first integrator, other blocks schematic | 0 (at most 0) at typical xin=-0.5; 12 values from 0 to 0 |
 | power_stretch | stretch | extracted first integrator, other blocks schematic | met on the schematic: 79.59531 uW (at most 80) at typical xin=0.0; 3 values from 79.347 to 79.595 |
-| sndr_stretch | stretch | not built | not measured: there is no [[bench]] named model yet |
+| sndr_stretch | stretch | model | missed on the schematic: 85.38 dB (at least 90) at fast_hot; 4 values from 85.38 to 88.09, 4 outside |
 
-The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. "extracted" marks the rows judged on the drawn first integrator's extracted netlist. "extracted first integrator, other blocks schematic" marks the rows whose bench holds the drawn first integrator beside blocks that are still schematics with estimated wire loads. No figure comes from the model yet. In the same run `signoff/first_integrator.toml` ended in SIGNOFF PASS, with `block_settling` at most 0.0154 % (slow_hot) and an area of 75,810 um2.
+The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run, and `doc/datasheet.md` holds the same table. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. "extracted" marks the rows judged on the drawn first integrator's extracted netlist. "extracted first integrator, other blocks schematic" marks the rows whose bench holds the drawn first integrator beside blocks that are still schematics with estimated wire loads. "model" marks the error model, whose parameters come from block simulations at the same corner on those netlists, and "logic" the decimator's RTL in Icarus and through the stock flow. "not run here" marks `model_agreement`, whose bench runs outside CI. The three planted faults were caught: `nor_feedback_from_advanced_phase` by `clock_gap` (-0.121 ns at slow_hot), `second_reference_capacitor_half` by `sndr` (-10.27 to 60.82 dB) and `comb_delay_one_bit_short` by `decimator_match` (156 words differ). In the same run `signoff/first_integrator.toml` ended in SIGNOFF PASS, with `block_settling` at most 0.0154 % (slow_hot) and an area of 75,810 um2.
 
 ## Tools
 
@@ -92,14 +94,16 @@ Two commands do all the set-up.
 |---|---|
 | `make run` | runs the whole modulator at the typical corner for the three DC inputs and prints its densities |
 | `make test` | draws the layout, then runs `signoff run` whole on every configuration in `signoff/`, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
+| `make agreement` | runs the error model against the transistors at every corner and input, outside CI (`doc/agreement.rst`) |
+| `make plots RUN="name"` | draws the datasheet's plots from the run in `build/signoff/modulator` |
 
-`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
 
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout and signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item.
 
-The run of commit 0d680e5 on a clean clone, with an empty HOME and 8 cores, took 1817 s. Its processes used 218 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 181 of them, 13.0 to 16.9 minutes of ngspice transient analysis each on one thread with eight runs sharing eight cores, and the 20-cycle `modulator_points` run 1.6. On a machine with 2 cores the same work takes at least 109 minutes, close to the 120 minutes that CI may take there, so the long runs must become cheaper before more benches are added (`iterations_per_period` in `signoff/pending`).
+The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The agreement bench would add twelve more 200-cycle runs, so it runs outside CI (`make agreement`).
 
 ## Benches that no row uses
 
@@ -117,9 +121,13 @@ The run of commit 0d680e5 on a clean clone, with an empty HOME and 8 cores, took
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a file; `modulator.spice` only wires the leaves |
-| `benches/` | ngspice testbenches and the loop-gain post script |
+| `benches/` | ngspice testbenches, their post scripts, the decimator's testbench and the agreement bench |
+| `model/` | the error model: loop equations, noise terms, parameter decks, SNDR code, the decimator's arithmetic and the `model` bench |
+| `rtl/` | the sinc3 decimator in SystemVerilog |
+| `flow/` | the decimator's configuration and script for the stock OpenROAD flow |
+| `agreement/` | the configuration of the agreement bench, outside CI (`make agreement`) |
 | `layout/` | the KLayout script that draws the first integrator, its picture script and the LVS schematic writer |
 | `crossings/` | the configuration of the crossings, its runner and its table script (`make crossings`) |
 | `signoff/` | the configurations (`modulator.toml`, and `first_integrator.toml` for the drawn block), the locked limits and `pending`, the list of open items |
-| `tests/` | pytest tests of the post script, and planted faults under `tests/faults/` |
-| `doc/` | design review, design notes, crossings, the loop-gain method, and the records of attempts at missed limits |
+| `tests/` | pytest tests of the post scripts, the model, the SNDR code, the decimator and the datasheet scripts, test inputs under `tests/cases/`, and planted faults under `tests/faults/` |
+| `doc/` | the datasheet with its plot and area scripts, design review, design notes, the error model, the decimator, the agreement run, crossings, the loop-gain method, and the records of attempts at missed limits |
