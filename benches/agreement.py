@@ -3,15 +3,15 @@
 
 import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model.bench import dc_loop_parameters  # noqa: E402
 from model.loop import dc_density  # noqa: E402
-from model.parameters import SimulationError, dc_parameters  # noqa: E402
+from model.parameters import SimulationError, dc_parameters, run_deck  # noqa: E402
 
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
@@ -66,25 +66,13 @@ def read_figure(text, name, path):
 
 
 def run_transistors(folder, xin):
-    deck = os.path.join(folder, "modulator.sp")
-    with open(deck, "w", encoding="utf-8") as handle:
-        handle.write(transistor_deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), xin))
+    deck = Path(folder) / "modulator.sp"
+    deck.write_text(transistor_deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), xin))
 
     # run the 200 cycles on one thread
-    log = os.path.join(folder, "modulator.log")
-    print(f"agreement: transistor run at xin = {xin:g}, log {log}", flush=True)
-    with open(log, "w", encoding="utf-8") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
-    with open(log, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
-            raise BenchError(f"ngspice reports '{line.strip()}'; see {log}")
-    return {name: read_figure(text, name, log)
+    print(f"agreement: transistor run at xin = {xin:g}, log {deck.with_suffix('.log')}", flush=True)
+    _, text = run_deck(deck)
+    return {name: read_figure(text, name, deck.with_suffix(".log"))
             for name in ("density", "count", "decided", "missing_decisions", "wrong_decisions", "periods_run")}
 
 

@@ -232,7 +232,8 @@ def run_deck(path):
         raise SimulationError(f"{path.name}: ngspice exited with {result.returncode}, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered:
+        if (lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered
+                or "simulation(s) aborted" in lowered):
             raise SimulationError(f"{path.name}: {line.strip()}")
     figures = {}
     for line in text.splitlines():
