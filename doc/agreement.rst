@@ -90,3 +90,7 @@ loads. Both rows were met at every point.
 The worst difference is 0.0125, two bits, at slow_cold with x = +0.5 and at
 slow_hot with x = -0.5. The transistor runs decided 128 to 150 of their
 cycles with |x2| above 20 mV and made no wrong decision.
+
+Commit 8b25c95 moved the transistor run onto the model's deck runner. One
+run of the bench at typical with x = +0.5 on that commit gave the same
+densities, a difference of 0.00625 and no wrong decision.

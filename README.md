@@ -103,7 +103,7 @@ Two commands do all the set-up.
 
 `.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout and signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item.
 
-The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The agreement bench would add twelve more 200-cycle runs, so it runs outside CI (`make agreement`).
+The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The agreement bench would add twelve more 200-cycle runs, so it runs outside CI (`make agreement`). The run of commit 8b25c95, which changed only how the agreement bench and the model run their decks, passed `.ci/run` on a clean clone with 8 cores in 1513 s and 176 CPU-minutes, with the same figures in every row and the same three faults caught.
 
 ## Benches that no row uses
 
