@@ -21,7 +21,7 @@ Cinn inn 0 0.1p
 
 * blocks
 Xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd_clock 0 clock_generator
-Xcomparator inp inn latch d db vdd_comparator 0 comparator
+Xcomparator inp inn latch rstb d db vdd_comparator 0 comparator
 Xselect d db p2d rp rpb rn rnb vdd_select 0 reference_select
 
 * loads of the integrators and the pad

@@ -34,7 +34,7 @@ xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rp
 + bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
 xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
-xcomparator x2p x2n latch dq dqb vdd 0 comparator
+xcomparator x2p x2n latch rstb dq dqb vdd 0 comparator
 
 * wire loads of the modulator top level
 XCWP1 p1 0 cparasitic c=100f

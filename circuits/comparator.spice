@@ -1,11 +1,14 @@
 * StrongARM comparator
 
-* two-input NAND
-.subckt comparator_nand a b y vdd vss
-XMNA y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* three-input NAND, the third input resets the latch
+* NMOS three times the PMOS to offset the series stack
+.subckt comparator_nand a b c y vdd vss
+XMNA y a mid vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNB mid b low vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNC low c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPA y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPB y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPC y c vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends comparator_nand
 
 * static inverter
@@ -14,7 +17,7 @@ XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps=
 XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends comparator_inv
 
-.subckt comparator inp inn latch d db vdd vss
+.subckt comparator inp inn latch rstb d db vdd vss
 
 * tail switch
 * minimum length for a fast start of the evaluation
@@ -53,16 +56,12 @@ XI3 sn setb vdd vss comparator_inv wn=0.3u wp=0.6u
 XI4 sp resetb vdd vss comparator_inv wn=0.3u wp=0.6u
 
 * SR latch holds the decision through precharge
-* NMOS twice the PMOS to offset the series stack
-XS1 setb qb q vdd vss comparator_nand
-XS2 resetb q qb vdd vss comparator_nand
-
-* power-up state
-* The latch is symmetric, so the operating point lands on its metastable point
-* once gmin stepping has run, which drives d and db both low and turns both
-* reference selects on in the first phase 2. q is held low during the operating
-* point instead (a nodeset does not survive gmin stepping).
-.ic v(q)=0
+* Reset forces qb high and so q low, because the latch clock is held low in reset and
+* setb stays high. Left symmetric, the latch powered up at its metastable point with d
+* and db both low, which would turn both reference selects on in the first phase 2.
+* The set side's third input is tied high so both sides load alike.
+XS1 setb qb vdd q vdd vss comparator_nand
+XS2 resetb q rstb qb vdd vss comparator_nand
 
 * output buffer
 * d carries the pad and the reference select

@@ -17,7 +17,7 @@ xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp r
 + bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd vss second_integrator
 
 * quantizer and feedback selection
-xcomparator x2p x2n latch dout doutb vdd vss comparator
+xcomparator x2p x2n latch rstb dout doutb vdd vss comparator
 xselect dout doutb p2d rp rpb rn rnb vdd vss reference_select
 
 * wire loads between the blocks

@@ -174,8 +174,15 @@ Comparator kept its decision
 SR latch started metastable
    The SR latch started with both outputs near 0.55 V, which drove d and db
    both low and would have turned rp and rn on together in the first
-   phase 2. A ``.nodeset`` is lost in gmin stepping, so the block holds
-   ``.ic v(q)=0`` (d starts low).
+   phase 2. A ``.nodeset`` is lost in gmin stepping. The block first held
+   ``.ic v(q)=0``, a simulator directive that every simulation of the
+   modulator inherits and that silicon does not have. The reset NAND of the
+   SR latch now takes rstb as a third input, so qb is forced high and q low
+   for as long as reset is asserted, and d is 0 from the start of reset.
+   The latch clock stays low in reset, so setb stays high and the latch
+   holds no contradiction. ``modulator_points`` at slow_cold ran through
+   with no wrong decision (246.9 points and 1027 iterations a period), and
+   ``comparator_decision`` at slow_cold decided +-1 mV in 1.97 ns.
 
 Comparator offset
    With a 4u/0.5u input pair and minimum latch devices the offset was 7 mV

@@ -315,7 +315,7 @@ xfirst inp inn vrefp vrefn {first_ota} x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db r
 + bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
 xsecond x1p x1n vrefp vrefn {second_ota} x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
-xcomparator x2p x2n latch dq dqb vdd 0 comparator
+xcomparator x2p x2n latch rstb dq dqb vdd 0 comparator
 """
 
 
@@ -603,7 +603,7 @@ def write_mismatch_deck(corner, header_text, geometry, instances, systematic_onl
         lines += [
             f"rinp{index} half_p inp{index} 1k",
             f"rinn{index} half_n inn{index} 1k",
-            f"xcomparator{index} inp{index} inn{index} latch d{index} db{index} vdd 0 comparator",
+            f"xcomparator{index} inp{index} inn{index} latch vdd d{index} db{index} vdd 0 comparator",
             f"XCWD{index} d{index} 0 cparasitic c=20f",
         ]
 
