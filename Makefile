@@ -52,7 +52,7 @@ test: setup layout
 	for config in $(CONFIGS); do
 	  name=$$(basename $$config .toml)
 	  echo "Signing off $$config"
-	  signoff run $$config -j $(JOBS) | tee build/signoff-$$name.log || true
+	  signoff run $$config --release -j $(JOBS) | tee build/signoff-$$name.log || true
 	  verdict=$$(tail -n 1 build/signoff-$$name.log)
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config failed: $$verdict"; status=1 ;; esac
 	done
