@@ -519,6 +519,15 @@ OTA 1/f noise is over its budget line
    each PMOS branch instead of 48 and 68) are expected to bring it toward its
    line, since 1/f noise falls with gate area. This has not been simulated.
 
+A note of ngspice cut a printed figure
+   The ``model`` bench at fast_hot stopped with "no value printed for
+   c_ci1_p_5_2" (``signoff sim`` of the model bench, commit fe14f60). The
+   deck's log held the line ``c_ci1_p_5_2 = 2.257Note: Starting dynamic gmin
+   stepping``, because ngspice writes its notes unbuffered to stderr while the
+   printed figures wait in the stdout buffer, and both went to one file. The
+   deck runner now writes stderr to a file of its own (``.err`` beside the
+   ``.log``) and checks both for errors.
+
 Decimator
 ---------
 

@@ -220,17 +220,21 @@ def netlist_capacitors(netlist_text, kit):
 def run_deck(path):
     path = Path(path)
     log = path.with_suffix(".log")
+    messages = path.with_suffix(".err")
     progress(f"running {path.name}")
+
+    # Keep stderr in a file of its own: ngspice's unbuffered notes otherwise land inside a
+    # printed figure and cut it.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, "w") as handle, open(messages, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle, stderr=errors)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     progress(f"{path.name} took {cpu:.1f} s of CPU")
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{path.name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in text.splitlines() + messages.read_text(errors="replace").splitlines():
         lowered = line.lower()
         if (lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered
                 or "simulation(s) aborted" in lowered):
