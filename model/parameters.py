@@ -10,24 +10,22 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-LOOP_BENCH = ROOT / "benches" / "integrator_loop.sp"
+BENCHES = ROOT / "benches"
+LOOP_BENCH = BENCHES / "integrator_loop.sp"
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 0.6
 
-# Second integrator steps, differential volts at its OTA output
-# The swing is the 0.8 of full scale output of the plan's swing budget, 0.14 V a side.
-SECOND_STEP = 0.1
-SECOND_SWING = 0.28
-
-# Project seeds of the mismatch decks, one run of several instances each
+# Project seed of the mismatch run, and the comparators of benches/model_comparator.sp, each
+# with a set of capacitors beside it in that run
 MISMATCH_SEED = 20250
-MISMATCH_INSTANCES = 6
+COMPARATORS = 6
 
-# Comparator staircase, differential input in volts
+# Comparator staircase of benches/model_comparator.sp, differential input in volts
 STAIR_LOW = -0.015
 STAIR_STEP = 0.0015
 STAIR_COUNT = 21
+STAIR_RISE = 2e-9
 LATCH_PERIOD = 250e-9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -217,6 +215,45 @@ def netlist_capacitors(netlist_text, kit):
 
 # Running ngspice
 
+def inline(path, seen=()):
+    """A deck's lines with its .include files read in, since the deck runs in another folder."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines(keepends=True):
+        match = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.IGNORECASE)
+        if match:
+            lines.extend(inline(path.parent / match.group(1), seen + (path,)))
+        else:
+            lines.append(line)
+    return lines
+
+
+def bench_deck(deck, header, netlist, parameters=None, extra=()):
+    """A plain deck of benches/ at one corner: the header and cells included, the deck's own
+    includes read in, and each named .param line set to its value."""
+    lines = inline(BENCHES / deck)
+    title = lines[0]
+    body = [line for line in lines[1:] if not re.match(r"^\s*\.end\s*$", line, flags=re.IGNORECASE)]
+
+    # Set each parameter on its own line, so a renamed one can't keep its default
+    for name, value in (parameters or {}).items():
+        found = [index for index, line in enumerate(body)
+                 if re.match(rf"^\s*\.param\s+{name}\s*=\s*\S+\s*$", line, flags=re.IGNORECASE)]
+        if len(found) != 1:
+            raise SimulationError(f"{deck}: expected one line '.param {name}=...', found {len(found)}")
+        body[found[0]] = f".param {name}={value}\n"
+    return "".join([title, f".include {header}\n", f".include {netlist}\n", *body, *extra, ".end\n"])
+
+
+def run_bench(corner, deck, parameters=None, extra=(), header=None):
+    """Run a plain deck of benches/ in the corner's folder."""
+    path = corner.directory / deck
+    path.write_text(bench_deck(deck, header or corner.header, corner.netlist, parameters, extra))
+    return run_deck(path)
+
+
 def run_deck(path):
     path = Path(path)
     log = path.with_suffix(".log")
@@ -239,12 +276,17 @@ def run_deck(path):
         if (lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered
                 or "simulation(s) aborted" in lowered):
             raise SimulationError(f"{path.name}: {line.strip()}")
+    return printed_figures(text), text
+
+
+def printed_figures(text):
+    """Figures that a deck printed as 'name = number', the last of each name."""
     figures = {}
     for line in text.splitlines():
         match = PRINTED.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
-    return figures, text
+    return figures
 
 
 def require(figures, names, deck):
@@ -269,180 +311,6 @@ def swing_of_loop_bench(temperature, vdd):
     if temperature < 100:
         return float(values["typical"])
     return float(values["fast_hot"]) if vdd > 1.2 else float(values["slow_hot"])
-
-
-# Deck text shared by the integrator decks
-
-SUPPLIES = """\
-* supply, bias and references
-vdd vdd 0 {{vdd}}
-iibias 0 ibias dc 1u
-vrefp_source vrefp_drive 0 0.9
-rrefp vrefp_drive vrefp 100
-vrefn_source vrefn_drive 0 0.3
-rrefn vrefn_drive vrefn 100
-
-* input at the references that d = 1 selects
-vinp_source inp_drive 0 {input_p}
-rinp inp_drive inp 1k
-vinn_source inn_drive 0 {input_n}
-rinn inn_drive inn 1k
-"""
-
-WIRE_LOADS = """\
-* wire loads of the modulator top level
-XCWP1 p1 0 cparasitic c=100f
-XCWP1B p1b 0 cparasitic c=100f
-XCWP1D p1d 0 cparasitic c=100f
-XCWP1DB p1db 0 cparasitic c=100f
-XCWP2 p2 0 cparasitic c=100f
-XCWP2B p2b 0 cparasitic c=100f
-XCWP2D p2d 0 cparasitic c=100f
-XCWP2DB p2db 0 cparasitic c=100f
-XCWRP rp 0 cparasitic c=60f
-XCWRPB rpb 0 cparasitic c=60f
-XCWRN rn 0 cparasitic c=60f
-XCWRNB rnb 0 cparasitic c=60f
-XCWX1P x1p 0 cparasitic c=30f
-XCWX1N x1n 0 cparasitic c=30f
-XCWX2P x2p 0 cparasitic c=20f
-XCWX2N x2n 0 cparasitic c=20f
-XCWD dq 0 cparasitic c=100f
-"""
-
-BLOCKS = """\
-* blocks as the modulator wires them
-xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
-xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
-xselect d db p2d rp rpb rn rnb vdd 0 reference_select
-xfirst inp inn vrefp vrefn {first_ota} x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
-+ bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
-xsecond x1p x1n vrefp vrefn {second_ota} x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
-+ bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
-xcomparator x2p x2n latch rstb dq dqb vdd 0 comparator
-"""
-
-
-def write_dc_deck(corner, swing1):
-    text = f"""* Integrator DC gain for the error model
-
-.include {corner.header}
-.include {corner.netlist}
-
-.param release=0.2u fall=0.5u ramp=50n
-.param up=0.95u down=1.5u swing_up=2.05u swing_down=2.6u
-.param step1=0.3 swing1={swing1} step2={SECOND_STEP} swing2={SECOND_SWING}
-
-{SUPPLIES.format(input_p=0.9, input_n=0.3)}
-* clock high from the release, then held low in phase 2, reset released on the rising edge
-vclk_source clk_drive 0 pwl(0 0 {{release}} 0 {{release + 2n}} {{vdd}} {{fall}} {{vdd}} {{fall + 2n}} 0)
-rclk clk_drive clk 100
-vreset_source reset_drive 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release + 2n}} 0)
-rreset reset_drive reset 100
-vd_source d_drive 0 {{vdd}}
-rd d_drive d 100
-vdb_source db_drive 0 0
-rdb db_drive db 100
-
-{BLOCKS.format(first_ota="ota1_p ota1_n", second_ota="ota2_p ota2_n")}
-{WIRE_LOADS}
-* steps in series with both loops, a small one and one to the swing
-vgate_step gate_step 0 pwl(0 0 {{up}} 0 {{up + 2*ramp}} 1 {{down}} 1 {{down + 2*ramp}} 0)
-vgate_swing gate_swing 0 pwl(0 0 {{swing_up}} 0 {{swing_up + 2*ramp}} 1 {{swing_down}} 1 {{swing_down + 2*ramp}} 0)
-bstep1_p ota1_p x1p V = v(gate_step)*{{step1/2}} + v(gate_swing)*{{swing1/2}}
-bstep1_n ota1_n x1n V = -v(gate_step)*{{step1/2}} - v(gate_swing)*{{swing1/2}}
-bstep2_p ota2_p x2p V = v(gate_step)*{{step2/2}} + v(gate_swing)*{{swing2/2}}
-bstep2_n ota2_n x2n V = -v(gate_step)*{{step2/2}} - v(gate_swing)*{{swing2/2}}
-
-.control
-set num_threads=1
-save v(ota1_p) v(ota1_n) v(ota2_p) v(ota2_n) v(xfirst.sum_p) v(xfirst.sum_n) v(xsecond.sum_p) v(xsecond.sum_n)
-save v(xfirst.ngate_p) v(xfirst.ngate_n) v(xfirst.pgate_p) v(xfirst.pgate_n) v(xfirst.control)
-save v(cascode_n) v(cascode_p) v(vcm)
-tran 1n 3.15u 0 5n
-rusage all
-
-* operating point of the first OTA in phase 2, before the steps
-meas tran ngate avg v(xfirst.ngate_p) from=0.85u to=0.95u
-meas tran ngate_other avg v(xfirst.ngate_n) from=0.85u to=0.95u
-meas tran pgate avg v(xfirst.pgate_p) from=0.85u to=0.95u
-meas tran pgate_other avg v(xfirst.pgate_n) from=0.85u to=0.95u
-meas tran control_level avg v(xfirst.control) from=0.85u to=0.95u
-meas tran cascode_n_level avg v(cascode_n) from=0.85u to=0.95u
-meas tran cascode_p_level avg v(cascode_p) from=0.85u to=0.95u
-meas tran vcm_level avg v(vcm) from=0.85u to=0.95u
-meas tran output_common avg v(ota1_p) from=0.85u to=0.95u
-print ngate ngate_other pgate pgate_other control_level cascode_n_level cascode_p_level vcm_level output_common
-"""
-    for stage, instance in (("1", "xfirst"), ("2", "xsecond")):
-        text += f"""
-* integrator {stage}, output over summing node on each settled step
-let output{stage} = v(ota{stage}_p) - v(ota{stage}_n)
-let summing{stage} = v({instance}.sum_p) - v({instance}.sum_n)
-meas tran out{stage}_before avg output{stage} from=0.85u to=0.95u
-meas tran out{stage}_step avg output{stage} from=1.4u to=1.5u
-meas tran out{stage}_after avg output{stage} from=1.95u to=2.05u
-meas tran out{stage}_swing avg output{stage} from=2.5u to=2.6u
-meas tran out{stage}_settled avg output{stage} from=3.05u to=3.15u
-meas tran sum{stage}_before avg summing{stage} from=0.85u to=0.95u
-meas tran sum{stage}_step avg summing{stage} from=1.4u to=1.5u
-meas tran sum{stage}_after avg summing{stage} from=1.95u to=2.05u
-meas tran sum{stage}_swing avg summing{stage} from=2.5u to=2.6u
-meas tran sum{stage}_settled avg summing{stage} from=3.05u to=3.15u
-let gain{stage}_db = 20*log10(abs((out{stage}_step - (out{stage}_before + out{stage}_after)/2)/(sum{stage}_step - (sum{stage}_before + sum{stage}_after)/2)))
-let gain{stage}_swing_db = 20*log10(abs((out{stage}_swing - (out{stage}_after + out{stage}_settled)/2)/(sum{stage}_swing - (sum{stage}_after + sum{stage}_settled)/2)))
-let swing{stage}_output = out{stage}_swing
-print gain{stage}_db gain{stage}_swing_db swing{stage}_output
-"""
-    text += ".endc\n\n.end\n"
-    path = corner.directory / "model_dc_gain.sp"
-    path.write_text(text)
-    return path
-
-
-def write_step_deck(corner):
-    text = f"""* Integrator steps for the error model
-
-.include {corner.header}
-.include {corner.netlist}
-
-.param release=0.2u fall=0.5u rise=1.5u
-
-{SUPPLIES.format(input_p=0.9, input_n=0.3)}
-* clock high from the release, then one whole phase 2 from a short phase 1
-* Phase 1 is cut to 0.3 us, which still settles the input on Cs1 many times over.
-vclk_source clk_drive 0 pwl(0 0 {{release}} 0 {{release + 2n}} {{vdd}} {{fall}} {{vdd}} {{fall + 2n}} 0 {{rise}} 0 {{rise + 2n}} {{vdd}})
-rclk clk_drive clk 100
-vreset_source reset_drive 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release + 2n}} 0)
-rreset reset_drive reset 100
-
-* decision held at 0, so phase 2 takes the opposite reference and the step is full scale
-vd_source d_drive 0 0
-rd d_drive d 100
-vdb_source db_drive 0 {{vdd}}
-rdb db_drive db 100
-
-{BLOCKS.format(first_ota="x1p x1n", second_ota="x2p x2n")}
-{WIRE_LOADS}
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(x1p) v(x1n) v(x2p) v(x2n) v(p2) v(clk)
-tran 1n 1.52u 0 5n
-rusage all
-let first = v(x1p) - v(x1n)
-let second = v(x2p) - v(x2n)
-let phase2 = v(p2)
-let clock = v(clk)
-wrdata model_step.txt first second phase2 clock
-.endc
-
-.end
-"""
-    path = corner.directory / "model_step.sp"
-    path.write_text(text)
-    return path
 
 
 def read_columns(path):
@@ -488,131 +356,23 @@ def step_figures(time, output, start, end):
     return step, -1 / fit[0], slew
 
 
-def write_noise_deck(corner, levels, capacitors, geometry):
-    level_shift = "\n".join(
-        f"XCLS{gate}{side}{index} s{side} {gate}gate_{side}a cap_cmim w={width} l={length}"
-        for gate in ("n", "p") for side in ("p", "n")
-        for index, (width, length) in enumerate(geometry[f"cls_{gate}1_{side}"])
-    )
-    text = f"""* First OTA noise for the error model
-
-.include {corner.header}
-.include {corner.netlist}
-
-* supply and the operating point of the first OTA from the DC gain deck
-vdd vdd 0 {{vdd}}
-vbias_n bias_n 0 {(levels['ngate'] + levels['ngate_other']) / 2}
-vbias_p bias_p 0 {(levels['pgate'] + levels['pgate_other']) / 2}
-vcontrol control 0 {levels['control_level']}
-vcascode_n cascode_n 0 {levels['cascode_n_level']}
-vcascode_p cascode_p 0 {levels['cascode_p_level']}
-vcm vcm 0 {levels['vcm_level']}
-
-* differential drive of all four gates
-vin in 0 dc 0 ac 1
-engate_p ngate_p bias_n in 0 0.5
-engate_n ngate_n bias_n in 0 -0.5
-epgate_p pgate_p bias_p in 0 0.5
-epgate_n pgate_n bias_p in 0 -0.5
-xota ngate_p pgate_p ngate_n pgate_n out_p out_n control cascode_n cascode_p vdd 0 ota
-
-* Noiseless loads hold the open-loop outputs near VCM, since no DC loop is closed here.
-rload_p out_p vcm 1meg noisy=0
-rload_n out_n vcm 1meg noisy=0
-
-* level-shift attenuation, the same OTA behind C_LS
-* The gates reach their bias through 1 Gohm, which is 3000 times the impedance of C_LS at
-* 100 kHz. Gate leakage through 1 Tohm moved the gates by hundreds of millivolts.
-vsum sp sn dc 0 ac 1
-rsum sn 0 1k noisy=0
-{level_shift}
-rbias_np ngate_pa bias_n 1e9 noisy=0
-rbias_nn ngate_na bias_n 1e9 noisy=0
-rbias_pp pgate_pa bias_p 1e9 noisy=0
-rbias_pn pgate_na bias_p 1e9 noisy=0
-xota_a ngate_pa pgate_pa ngate_na pgate_na outa_p outa_n control cascode_n cascode_p vdd 0 ota
-rloada_p outa_p vcm 1meg noisy=0
-rloada_n outa_n vcm 1meg noisy=0
-
-* share of the NMOS and PMOS gates in the gain, each pair driven alone
-engate_np ngate_np bias_n in 0 0.5
-engate_nn ngate_nn bias_n in 0 -0.5
-xota_n ngate_np bias_p ngate_nn bias_p outn_p outn_n control cascode_n cascode_p vdd 0 ota
-rloadn_p outn_p vcm 1meg noisy=0
-rloadn_n outn_n vcm 1meg noisy=0
-epgate_pp pgate_pp bias_p in 0 0.5
-epgate_pn pgate_pn bias_p in 0 -0.5
-xota_p bias_n pgate_pp bias_n pgate_pn outp_p outp_n control cascode_n cascode_p vdd 0 ota
-rloadp_p outp_p vcm 1meg noisy=0
-rloadp_n outp_n vcm 1meg noisy=0
-
-.control
-set num_threads=1
-op
-let out_p_level = v(out_p)
-let out_n_level = v(out_n)
-print out_p_level out_n_level
-ac lin 1 100k 100k
-let attenuation_n = abs((v(ngate_pa) - v(ngate_na))/(v(sp) - v(sn)))
-let attenuation_p = abs((v(pgate_pa) - v(pgate_na))/(v(sp) - v(sn)))
-let gain_n = abs(v(outn_p) - v(outn_n))
-let gain_p = abs(v(outp_p) - v(outp_n))
-print attenuation_n attenuation_p gain_n gain_p
-set wr_vecnames
-set wr_singlescale
-noise v(out_p, out_n) vin dec 20 1 1meg
-setplot noise1
-wrdata model_noise_gate.txt inoise_spectrum
-.endc
-
-.end
-"""
-    path = corner.directory / "model_noise.sp"
-    path.write_text(text)
-    return path
-
-
-def write_mismatch_deck(corner, header_text, geometry, instances, systematic_only=False):
-    header = corner.directory / ("model_nominal_header.spice" if systematic_only else "model_mismatch_header.spice")
-    header.write_text(header_text)
-    low = STAIR_LOW
-    rise = 2e-9
-    period = LATCH_PERIOD
-    points = []
+def staircase():
+    """Corner points of the comparator's input staircase, as benches/model_comparator.sp draws it."""
+    points = [(0.0, STAIR_LOW)]
     for index in range(STAIR_COUNT):
-        value = low + index * STAIR_STEP
-        time = index * period
-        points.append(f"{time + 20e-9:.4g} {value:.6g} {time + period + 20e-9 - rise:.4g} {value:.6g}")
-    stair = " ".join(points)
-    lines = [
-        "* Comparator offset and capacitor ratios for the error model",
-        "",
-        f".include {header}",
-        f".include {corner.netlist}",
-        "",
-        "* supply and the input common mode of x2",
-        "vdd vdd 0 {vdd}",
-        "vcommon common 0 {vdd/2}",
-        "",
-        "* differential staircase, one step a latch period",
-        f"vstair stair 0 pwl(0 {low:.6g} {stair})",
-        "bhalf_p half_p 0 V = v(common) + v(stair)/2",
-        "bhalf_n half_n 0 V = v(common) - v(stair)/2",
-        "",
-        "* latch clock, high for the decision",
-        f"vlatch_source latch_drive 0 pulse(0 {{vdd}} {period / 2:.4g} {rise:.3g} {rise:.3g} {period / 2 - rise:.4g} {period:.4g})",
-        "rlatch latch_drive latch 100",
-    ]
-    for index in range(instances):
-        lines += [
-            f"rinp{index} half_p inp{index} 1k",
-            f"rinn{index} half_n inn{index} 1k",
-            f"xcomparator{index} inp{index} inn{index} latch vdd d{index} db{index} vdd 0 comparator",
-            f"XCWD{index} d{index} 0 cparasitic c=20f",
-        ]
+        value = STAIR_LOW + index * STAIR_STEP
+        start = index * LATCH_PERIOD + 20e-9
+        points += [(start, value), (start + LATCH_PERIOD - STAIR_RISE, value)]
+    return points
 
-    # Every capacitor of the ratios, repeated as in the circuit, each on its own sense source
-    lines += ["", "* capacitor ratios, each unit on its own sense source", "vac drive 0 dc 0 ac 1"]
+
+def capacitor_lines(geometry, instances):
+    """Every capacitor of the ratios, repeated as in the circuit, each on its own sense source.
+
+    The units follow the netlist's geometry, so these lines are written here and run after the
+    comparator deck, in the same run and under the same mismatch header.
+    """
+    lines = ["\n* capacitor ratios, each unit on its own sense source\n", "vac drive 0 dc 0 ac 1\n"]
     names = []
     for index in range(instances):
         for role in ("cs1", "ci1", "ca2", "cb2", "ci2"):
@@ -620,31 +380,23 @@ def write_mismatch_deck(corner, header_text, geometry, instances, systematic_onl
                 for unit, (width, length) in enumerate(geometry[f"{role}_{side}"]):
                     name = f"{role}_{side}_{index}_{unit}"
                     names.append(name)
-                    lines.append(f"X{name} drive n{name} cap_cmim w={width} l={length}")
-                    lines.append(f"v{name} n{name} 0 0")
-    end = STAIR_COUNT * period + 20e-9
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "ac lin 1 1meg 1meg",
-    ]
-    for name in names:
-        lines.append(f"let c_{name} = abs(i(v{name}))/(2*pi*1e6)")
-    for start in range(0, len(names), 8):
-        lines.append("print " + " ".join(f"c_{name}" for name in names[start:start + 8]))
-    lines += [
-        "save " + " ".join(f"v(d{index})" for index in range(instances)) + " v(latch)",
-        f"tran 1n {end:.4g} 0 5n",
-        "rusage all",
-        "wrdata model_comparator.txt " + " ".join(f"v(d{index})" for index in range(instances)) + " v(latch)",
-    ]
-    lines += [".endc", "", ".end", ""]
-    path = corner.directory / ("model_offset_nominal.sp" if systematic_only else "model_mismatch.sp")
-    path.write_text("\n".join(lines))
-    return path, names
+                    lines.append(f"X{name} drive n{name} cap_cmim w={width:.6g} l={length:.6g}\n")
+                    lines.append(f"v{name} n{name} 0 0\n")
+    # Save every vector again, since the comparator deck's own save list holds only its outputs
+    lines += [".control\n", "save all\n", "ac lin 1 1meg 1meg\n"]
+    lines += [f"let c_{name} = abs(i(v{name}))/(2*pi*1e6)\n" for name in names]
+    lines += ["print " + " ".join(f"c_{name}" for name in names[start:start + 8]) + "\n" for start in range(0, len(names), 8)]
+    lines += [".endc\n"]
+    return lines, names
+
+
+def shift_unit(geometry):
+    """Side of the level shift's capacitor units, which the noise deck holds two of a gate."""
+    units = [size for gate in ("n", "p") for side in ("p", "n") for size in geometry[f"cls_{gate}1_{side}"]]
+    counts = [len(geometry[f"cls_{gate}1_{side}"]) for gate in ("n", "p") for side in ("p", "n")]
+    if counts != [2, 2, 2, 2] or len(set(units)) != 1:
+        raise SimulationError(f"model_noise.sp holds two equal C_LS units a gate, the netlist has {units}")
+    return units[0]
 
 
 def comparator_offsets(path, instances, vdd):
@@ -712,7 +464,7 @@ def dc_parameters(corner=None, mismatch=False):
 
     # Gain of both integrators at small signal and at the swing
     swing1 = swing_of_loop_bench(corner.temperature, corner.vdd)
-    figures, _ = run_deck(write_dc_deck(corner, swing1))
+    figures, _ = run_bench(corner, "model_dc_gain.sp", {"swing1": swing1})
     names = [
         "gain1_db", "gain1_swing_db", "swing1_output", "gain2_db", "gain2_swing_db", "swing2_output",
         "ngate", "ngate_other", "pgate", "pgate_other", "control_level", "cascode_n_level",
@@ -720,25 +472,26 @@ def dc_parameters(corner=None, mismatch=False):
     ]
     values.update(zip(names, require(figures, names, "model_dc_gain.sp")))
 
-    # Comparator offset, systematic or with mismatch
-    if mismatch:
-        text, _ = mismatch_header(header_text, MISMATCH_SEED)
-        instances = MISMATCH_INSTANCES
-    else:
-        text, instances = header_text, 1
-    path, cap_names = write_mismatch_deck(corner, text, geometry, instances, systematic_only=not mismatch)
-    figures, _ = run_deck(path)
-    offsets = comparator_offsets(corner.directory / "model_comparator.txt", instances, corner.vdd)
-    samples = cap_ratios(figures, cap_names, instances, path.name)
-    if mismatch:
-        check_spread(offsets, "comparator offset")
-        check_spread([sample["cs1_p"] for sample in samples], "Cs1 capacitance")
-        worst = int(np.argmax(np.abs(offsets)))
-        values["comparator_offset_mv"] = 1e3 * offsets[worst]
-        values["comparator_offset_sigma_mv"] = 1e3 * np.std(offsets, ddof=1)
-        values.update(worst_ratios(samples))
-    else:
+    # Comparator offset alone, since the capacitors' nominal ratios are known
+    if not mismatch:
+        run_bench(corner, "model_comparator.sp")
+        offsets = comparator_offsets(corner.directory / "model_comparator.txt", COMPARATORS, corner.vdd)
         values["comparator_offset_mv"] = 1e3 * offsets[0]
+        return values
+
+    # Comparator offset and capacitor ratios with mismatch, in one run under the seeded header
+    header = corner.directory / "model_mismatch_header.spice"
+    header.write_text(mismatch_header(header_text, MISMATCH_SEED)[0])
+    extra, cap_names = capacitor_lines(geometry, COMPARATORS)
+    figures, _ = run_bench(corner, "model_comparator.sp", extra=extra, header=header)
+    offsets = comparator_offsets(corner.directory / "model_comparator.txt", COMPARATORS, corner.vdd)
+    samples = cap_ratios(figures, cap_names, COMPARATORS, "model_comparator.sp")
+    check_spread(offsets, "comparator offset")
+    check_spread([sample["cs1_p"] for sample in samples], "Cs1 capacitance")
+    worst = int(np.argmax(np.abs(offsets)))
+    values["comparator_offset_mv"] = 1e3 * offsets[worst]
+    values["comparator_offset_sigma_mv"] = 1e3 * np.std(offsets, ddof=1)
+    values.update(worst_ratios(samples))
     return values
 
 
@@ -772,7 +525,7 @@ def parameters(corner=None):
     values = dc_parameters(corner, mismatch=True)
 
     # Settling steps of both integrators
-    run_deck(write_step_deck(corner))
+    run_bench(corner, "model_step.sp")
     table = read_columns(corner.directory / "model_step.txt")
     time = table["time"]
     phase2 = table["phase2"] > corner.vdd / 2
@@ -798,7 +551,18 @@ def parameters(corner=None):
     # OTA noise at its operating point, referred to the summing node
     kit = kit_capacitor(corner.header.read_text(), corner.temperature)
     capacitors, geometry = netlist_capacitors(corner.netlist.read_text(), kit)
-    figures, _ = run_deck(write_noise_deck(corner, values, capacitors, geometry))
+    width, length = shift_unit(geometry)
+    levels = {
+        "ngate_level": (values["ngate"] + values["ngate_other"]) / 2,
+        "pgate_level": (values["pgate"] + values["pgate_other"]) / 2,
+        "control_level": values["control_level"],
+        "cascode_n_level": values["cascode_n_level"],
+        "cascode_p_level": values["cascode_p_level"],
+        "vcm_level": values["vcm_level"],
+        "shift_width": width,
+        "shift_length": length,
+    }
+    figures, _ = run_bench(corner, "model_noise.sp", {name: f"{value:.10g}" for name, value in levels.items()})
     out_p, out_n, attenuation_n, attenuation_p, gain_n, gain_p = require(
         figures, ["out_p_level", "out_n_level", "attenuation_n", "attenuation_p", "gain_n", "gain_p"], "model_noise.sp"
     )
