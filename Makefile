@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(ENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout picture run test signoff pytest points crossings agreement plots clean
+.PHONY: setup layout picture run test signoff pytest points crossings plots clean
 
 setup: $(ENV)/.done
 
@@ -42,7 +42,7 @@ picture: doc/first_integrator_layout.png
 doc/first_integrator_layout.png: layout/plot_layout.py build/gds/first_integrator.gds
 	$(KLAYOUT) -rd gds=build/gds/first_integrator.gds -rd png=$@ -r layout/plot_layout.py
 
-# Modulator at the typical corner, printing its densities
+# Modulator at the typical corner, printing its densities on transistors and in the model
 run: setup
 	signoff sim $(CONFIG) modulator --corner typical --out build/run -j $(JOBS)
 
@@ -70,10 +70,6 @@ points: setup
 crossings: setup layout
 	crossings/run.sh $(JOBS)
 
-# Error model against the transistors, twelve 200-cycle runs, outside CI
-agreement: setup layout
-	signoff sim agreement/agreement.toml agreement -j $(JOBS) --out build/agreement
-
 # Plots of the datasheet from the sign-off run in build/signoff/modulator
 # RUN names that run on each plot, as in: make plots RUN="the CI run of commit abc1234"
 plots: setup
@@ -82,4 +78,4 @@ plots: setup
 FORCE:
 
 clean:
-	rm -rf build/signoff build/run build/points build/crossings build/agreement build/gds build/lvs
+	rm -rf build/signoff build/run build/points build/crossings build/gds build/lvs

@@ -5,12 +5,24 @@ import os
 import re
 import sys
 
+NUMBER = r"([-+0-9.eE]+)"
+
 
 def read_figure(text, pattern, name, path):
     matches = re.findall(pattern, text, flags=re.MULTILINE)
     if len(matches) != 1:
         raise ValueError(f"{path}: expected one '{name}' line, found {len(matches)}")
     return float(matches[0])
+
+
+def iterations_per_period(text, path):
+    """Newton iterations a period and CPU seconds of a long run, from its log."""
+    iterations = read_figure(text, rf"^Transient iterations = {NUMBER}\s*$", "Transient iterations", path)
+    seconds = read_figure(text, rf"^Transient analysis time = {NUMBER}\s*$", "Transient analysis time", path)
+    periods = read_figure(text, rf"^periods_run = {NUMBER}\s*$", "periods_run", path)
+    if not periods > 0:
+        raise ValueError(f"{path}: periods_run is {periods:g}")
+    return iterations / periods, seconds, periods
 
 
 def main(argv):
@@ -22,23 +34,14 @@ def main(argv):
     print(f"iterations from {path}", flush=True)
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-        number = r"([-+0-9.eE]+)"
-
-        # Read ngspice's own counts and the periods that the deck ran
-        iterations = read_figure(text, rf"^Transient iterations = {number}\s*$", "Transient iterations", path)
-        seconds = read_figure(text, rf"^Transient analysis time = {number}\s*$", "Transient analysis time", path)
-        periods = read_figure(text, rf"^periods_run = {number}\s*$", "periods_run", path)
+            rate, seconds, periods = iterations_per_period(handle.read(), path)
     except (OSError, ValueError) as error:
         print(f"iterations: error: {error}", file=sys.stderr)
-        return 1
-    if not periods > 0:
-        print(f"iterations: error: {path}: periods_run is {periods:g}", file=sys.stderr)
         return 1
 
     # Report the time as progress, since runs are judged by count
     print(f"transient analysis time {seconds / 60:.2f} CPU-minutes over {periods:.2f} periods", flush=True)
-    print(f"iterations_per_period = {iterations / periods:.6g}")
+    print(f"iterations_per_period = {rate:.6g}")
     return 0
 
 

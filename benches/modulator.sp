@@ -15,6 +15,7 @@ vreset_source reset_drive 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
 .tran 10n {stop} 0 {max_step}
 
 .control
+set num_threads=1
 save v(dout) v(vdd) i(vdd) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source) v(ibias)
 save v(xdut.x1p) v(xdut.x1n) v(vcm) v(xdut.x2p) v(xdut.x2n) v(xdut.latch)
 save v(xin_value) v(cycles_value) v(release_value) v(period_value)

@@ -66,8 +66,8 @@ def main():
         reference = signoff_benches.get(bench["name"])
         if reference is None:
             problems.append(f"bench {bench['name']} is not a sign-off bench")
-        elif {key: bench.get(key) for key in ("deck", "post", "command")} != \
-                {key: reference.get(key) for key in ("deck", "post", "command")}:
+        elif {key: bench.get(key) for key in ("deck", "post", "command", "cell")} != \
+                {key: reference.get(key) for key in ("deck", "post", "command", "cell")}:
             problems.append(f"bench {bench['name']} differs from the sign-off bench of that name")
 
     for problem in problems:
