@@ -8,8 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-# rows that the error model judges, and rows of the decimator; every other row is a transistor bench
-MODEL_ROWS = {"model_agreement", "sndr", "sndr_stretch"}
+# rows that the error model judges, rows of the model against the transistors, and rows of the
+# decimator; every other row is a transistor bench
+MODEL_ROWS = {"sndr", "sndr_stretch"}
+AGREEMENT_ROWS = {"model_agreement"}
 LOGIC_ROWS = {"decimator_match", "decimator_reset", "decimator_setup_slack",
               "decimator_hold_slack", "decimator_route"}
 
@@ -24,7 +26,10 @@ def drawn_benches(config):
     benches = {}
     for bench in config.get("bench", []):
         deck = bench.get("deck")
+
+        # a command bench holds the cells that it lists
         if not deck:
+            benches[bench["name"]] = drawn & set(bench.get("cell", []))
             continue
         text = Path(deck).read_text()
         for include in re.findall(r"^\.include\s+(\S+)", text, re.M):
@@ -44,10 +49,12 @@ def source(name, status, figures, drawn, benches, text=""):
         return "logic"
     figure, cell = figures.get(name, ("", None))
     if cell in drawn:
-        return "extracted"
-    if not benches.get(figure.partition(".")[0]):
-        return "schematic"
-    return "extracted first integrator, other blocks schematic"
+        label = "extracted"
+    elif not benches.get(figure.partition(".")[0]):
+        label = "schematic"
+    else:
+        label = "extracted first integrator, other blocks schematic"
+    return f"model against {label}" if name in AGREEMENT_ROWS else label
 
 
 def main():
