@@ -528,6 +528,14 @@ A note of ngspice cut a printed figure
    deck runner now writes stderr to a file of its own (``.err`` beside the
    ``.log``) and checks both for errors.
 
+The comparator deck's save list hid the capacitor currents
+   When the capacitor sets of the mismatch run were first added after the
+   plain comparator deck, their ``.ac`` stopped with 'RHS
+   "abs(i(vcs1_p_0_0))/(2*pi*1e6)" invalid' (``signoff sim`` of the model
+   bench at fast_hot). The comparator deck's ``save`` line still held in the
+   later control block, so the sense sources' currents were not kept. The
+   capacitors' control block now starts with ``save all``.
+
 Decimator
 ---------
 

@@ -61,40 +61,59 @@ Comparator offset and mismatch
 Parameters
 ----------
 
-``model/parameters.py`` writes four decks into ``$SIGNOFF_DIR``. Each
-includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the first integrator
-is the extracted layout and the other blocks are their schematics, exactly as
-in the transistor benches. They run one after the other on one thread.
+The parameters come from four plain ngspice decks under ``benches/``, which
+the model runs one after the other on one thread in ``$SIGNOFF_DIR``. Each
+run deck is the plain deck with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
+included, so the first integrator is the extracted layout and the other blocks
+are their schematics, exactly as in the transistor benches. The model sets
+only the decks' own ``.param`` lines, one parameter a line, and a deck that
+lacks a parameter that the model sets stops the run
+(``model.parameters.bench_deck``). Each deck also runs by hand with
+``signoff sim`` on its defaults.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Circuit and analysis
+     - Set by the model
      - Parameters
    * - ``model_dc_gain.sp``
-     - the integrators as the modulator wires them, phase 2 held after reset,
-       a 0.3 V step and a step to the swing in series with each loop (the
-       first integrator's swing is the one that ``benches/integrator_loop.sp``
-       takes at that corner, the second's 0.28 V)
+     - the blocks wired as in ``circuits/modulator.spice``, phase 2 held
+       after reset, a 0.3 V step and a step to the swing in series with each
+       loop at the OTA outputs (the second integrator's swing is 0.28 V)
+     - ``swing1``, the first integrator's swing that
+       ``benches/integrator_loop.sp`` takes at that corner
      - ``gain1_db``, ``gain1_swing_db``, ``gain2_db``, ``gain2_swing_db``, and
        the first OTA's gate, cascode and CMFB levels
-   * - ``model_mismatch.sp``
-     - six comparators on a 1.5 mV staircase, and six sets of the integrators'
-       capacitors measured by ``.ac``, from a copy of the header whose kit
-       sections are the ``_mismatch`` ones, with the project's seed 20250
+   * - ``model_comparator.sp``
+     - six comparators on a 1.5 mV staircase, reset held off
+     - for the ``model`` bench, a copy of the header whose kit sections are
+       the ``_mismatch`` ones with the project's seed 20250, and six sets of
+       the integrators' capacitors measured by ``.ac`` in the same run
      - ``comparator_offset_mv`` (the largest of six), the ratios a1, a2 and b2
        of the set furthest from b2 = 2·a1·a2
    * - ``model_step.sp``
-     - a full-scale step of both integrators in one phase 2
+     - the blocks wired as in the modulator, with the decision held at 0, and
+       a full-scale step of both integrators in one phase 2
+     - nothing
      - ``tau1_ns``, ``slew1_v_per_us``, ``tau2_ns``, ``slew2_v_per_us``,
        ``phase_time_ns``
    * - ``model_noise.sp``
-     - ``.noise`` of the OTA with its gates on sources at the levels of the
-       DC gain deck, noiseless 1 MOhm loads to VCM, and ``.ac`` of a copy
-       behind C_LS
+     - ``.noise`` of the OTA with its gates on sources, noiseless 1 MOhm
+       loads to VCM, and ``.ac`` of a copy behind two C_LS units a gate
+     - the gate, cascode, CMFB and VCM levels of the DC gain deck, and the
+       side of the C_LS units from the netlist
      - ``attenuation``, ``ota_thermal_nv2_per_hz``,
        ``ota_flicker_coefficient_nv2``
+
+The capacitor units of the mismatch run follow the netlist's geometry, so the
+model writes their lines and adds them after the comparators in the same run.
+``tests/test_model_decks.py`` holds the two integrator decks to the instances and wire loads of
+``circuits/modulator.spice``, except the nets that a deck opens or drives on
+purpose, and every block in the model's decks to its subcircuit's pins.
+The noise deck stops the run if the netlist does not hold exactly two equal
+C_LS units a gate.
 
 Capacitors are read from the cmim instances of the netlist (Cs1, Ci1, C_LS and
 Cr of the extracted first integrator, Ca2, Cb2 and Ci2 of the second), with the
@@ -107,19 +126,21 @@ The white part and K are fitted to the spectrum from 1 Hz to 1 MHz. The slew
 is the steepest slope of the step, which is a lower bound when the step
 settles linearly, as it does at every corner.
 
-The mismatch deck fails when every sample gives the same comparator offset or
+The mismatch run fails when every sample gives the same comparator offset or
 the same Cs1, because the ``sndr`` row has no samples and ``$SIGNOFF_HEADER``
 alone draws no mismatch. The bench fails when a deck fails, when a value is not
 printed or not finite, or when the OTA outputs of the noise deck leave their
 range.
 
 ``model.parameters.dc_parameters(corner=None, mismatch=False)`` runs the DC
-gain deck and the comparator staircase (one comparator on the plain header
-unless ``mismatch`` is set) and returns a dictionary of the figures that a DC
-density depends on. ``model.bench.dc_loop_parameters(values)`` turns it into
-loop parameters, and ``model.loop.dc_density(params, xin, cycles=200,
-counted=160)`` gives the density of ones over the last 160 of 200 cycles from
-reset, with every noise term left out.
+gain deck and the comparator staircase and returns a dictionary of the figures
+that a DC density depends on. On the plain header the six comparators are
+equal, and the first one's offset is taken. With ``mismatch`` set, the header
+is the mismatch copy and the capacitor sets are measured as well.
+``model.bench.dc_loop_parameters(values)`` turns it into loop parameters, and
+``model.loop.dc_density(params, xin, cycles=200, counted=160)`` gives the
+density of ones over the last 160 of 200 cycles from reset, with every noise
+term left out.
 
 How the model is checked
 ------------------------
@@ -133,11 +154,10 @@ term and the budget's lines against their formulas. ``tests/test_sndr.py``
 checks the SNDR code on synthetic tones with known noise and on missing,
 empty and truncated bitstreams.
 
-The model's densities are compared with the transistors by the
-``agreement`` bench and the ``model_agreement`` row, which runs outside CI
-because of its CPU time (``doc/agreement.rst``). In its run of commit
-a07c252 the densities agreed within 0.0125 at every corner and input,
-against 0.015.
+The model's densities are compared with the transistors inside the
+``modulator`` bench, which runs the DC loop from the same reset as each
+200-cycle transistor run, and the ``model_agreement`` row holds the
+difference (``doc/agreement.rst``).
 
 Results
 -------
