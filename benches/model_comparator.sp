@@ -63,12 +63,38 @@ XCWD5 d5 0 cparasitic c=20f
 
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(latch)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd)
 tran 1n 5.27u 0 5n
 rusage all
-wrdata model_comparator.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(latch)
+
+* read each decision 5 ns before the latch clock falls, on an even time grid
+linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(vdd)
+let grid = time[1] - time[0]
+let half = v(vdd)[0]/2
+foreach k 0 1 2 3 4 5
+  * count the changes of the decisions with a 0 before the staircase and a 1 after it
+  let changes = 0
+  let ones = 0
+  let last = 0
+  let index = 0
+  while index < 21
+    let sample = floor(((index + 1)*250n - 5n)/grid + 0.5)
+    let bit = 0
+    if v(d$k)[sample] > half
+      let bit = 1
+    end
+    let changes = changes + abs(bit - last)
+    let ones = ones + bit
+    let last = bit
+    let index = index + 1
+  end
+  let changes = changes + abs(1 - last)
+
+  * offset from the middle of the two steps at the change, -15 mV to +15 mV by 1.5 mV
+  let offset_mv_$k = -(-15 + 1.5*(20.5 - ones))
+  let changes_$k = changes
+  print offset_mv_$k changes_$k
+end
 .endc
 
 .end

@@ -1,17 +1,21 @@
 * First OTA noise for the error model
 
-* operating point of the first OTA, from the DC gain deck at fast_hot
+* operating point of the first OTA, from the DC gain deck at typical
 * The error model sets each level from its own DC gain run at the corner.
-.param ngate_level=0.1474
-.param pgate_level=1.0378
-.param control_level=0.1744
-.param cascode_n_level=0.3253
-.param cascode_p_level=0.8712
-.param vcm_level=0.6606
+.param ngate_level=0.2466
+.param pgate_level=0.8069
+.param control_level=0.2782
+.param cascode_n_level=0.4441
+.param cascode_p_level=0.6206
+.param vcm_level=0.5998
 
 * side of the level shift's capacitor units, two a gate as in the first integrator
 .param shift_width=36.51u
 .param shift_length=36.51u
+
+* OTA of the integrators
+* Where the cells' netlist defines the OTA too, ngspice keeps that first definition.
+.include ../circuits/ota.spice
 
 * supply and the levels
 vdd vdd 0 {vdd}

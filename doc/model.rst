@@ -87,7 +87,9 @@ lacks a parameter that the model sets stops the run
      - ``gain1_db``, ``gain1_swing_db``, ``gain2_db``, ``gain2_swing_db``, and
        the first OTA's gate, cascode and CMFB levels
    * - ``model_comparator.sp``
-     - six comparators on a 1.5 mV staircase, reset held off
+     - six comparators on a 1.5 mV staircase, reset held off, each of which
+       must change its decision once (``changes_0`` to ``changes_5``) and
+       prints its offset (``offset_mv_0`` to ``offset_mv_5``)
      - for the ``model`` bench, a copy of the header whose kit sections are
        the ``_mismatch`` ones with the project's seed 20250, and six sets of
        the integrators' capacitors measured by ``.ac`` in the same run

@@ -21,13 +21,6 @@ FULL_SCALE = 0.6
 MISMATCH_SEED = 20250
 COMPARATORS = 6
 
-# Comparator staircase of benches/model_comparator.sp, differential input in volts
-STAIR_LOW = -0.015
-STAIR_STEP = 0.0015
-STAIR_COUNT = 21
-STAIR_RISE = 2e-9
-LATCH_PERIOD = 250e-9
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -356,16 +349,6 @@ def step_figures(time, output, start, end):
     return step, -1 / fit[0], slew
 
 
-def staircase():
-    """Corner points of the comparator's input staircase, as benches/model_comparator.sp draws it."""
-    points = [(0.0, STAIR_LOW)]
-    for index in range(STAIR_COUNT):
-        value = STAIR_LOW + index * STAIR_STEP
-        start = index * LATCH_PERIOD + 20e-9
-        points += [(start, value), (start + LATCH_PERIOD - STAIR_RISE, value)]
-    return points
-
-
 def capacitor_lines(geometry, instances):
     """Every capacitor of the ratios, repeated as in the circuit, each on its own sense source.
 
@@ -399,25 +382,15 @@ def shift_unit(geometry):
     return units[0]
 
 
-def comparator_offsets(path, instances, vdd):
-    table = read_columns(path)
-    time = table["time"]
-    offsets = []
-    for index in range(instances):
-        decision = table[f"v(d{index})"]
-
-        # Read d at the end of each decision, just before the latch clock falls
-        samples = [np.interp((step + 1) * LATCH_PERIOD - 5e-9, time, decision) > vdd / 2 for step in range(STAIR_COUNT)]
-        values = STAIR_LOW + STAIR_STEP * np.arange(STAIR_COUNT)
-        changes = np.flatnonzero(np.diff(np.array(samples, dtype=int)))
-        if samples[0] or not samples[-1] or changes.size != 1:
-            raise SimulationError(
-                f"{path.name}: comparator {index} has no single 0 to 1 change over the staircase "
-                f"({''.join('1' if bit else '0' for bit in samples)})"
-            )
-        crossing = (values[changes[0]] + values[changes[0] + 1]) / 2
-        offsets.append(-crossing)
-    return np.array(offsets)
+def comparator_offsets(figures, instances, deck):
+    """Input offsets in volts, from comparators whose decisions each change once over the staircase."""
+    changes = require(figures, [f"changes_{index}" for index in range(instances)], deck)
+    offsets = require(figures, [f"offset_mv_{index}" for index in range(instances)], deck)
+    for index, count in enumerate(changes):
+        if count != 1:
+            raise SimulationError(f"{deck}: comparator {index} has no single 0 to 1 change over the staircase "
+                                  f"({count:g} changes)")
+    return 1e-3 * np.array(offsets)
 
 
 def cap_ratios(figures, names, instances, deck):
@@ -474,9 +447,8 @@ def dc_parameters(corner=None, mismatch=False):
 
     # Comparator offset alone, since the capacitors' nominal ratios are known
     if not mismatch:
-        run_bench(corner, "model_comparator.sp")
-        offsets = comparator_offsets(corner.directory / "model_comparator.txt", COMPARATORS, corner.vdd)
-        values["comparator_offset_mv"] = 1e3 * offsets[0]
+        figures, _ = run_bench(corner, "model_comparator.sp")
+        values["comparator_offset_mv"] = 1e3 * comparator_offsets(figures, COMPARATORS, "model_comparator.sp")[0]
         return values
 
     # Comparator offset and capacitor ratios with mismatch, in one run under the seeded header
@@ -484,7 +456,7 @@ def dc_parameters(corner=None, mismatch=False):
     header.write_text(mismatch_header(header_text, MISMATCH_SEED)[0])
     extra, cap_names = capacitor_lines(geometry, COMPARATORS)
     figures, _ = run_bench(corner, "model_comparator.sp", extra=extra, header=header)
-    offsets = comparator_offsets(corner.directory / "model_comparator.txt", COMPARATORS, corner.vdd)
+    offsets = comparator_offsets(figures, COMPARATORS, "model_comparator.sp")
     samples = cap_ratios(figures, cap_names, COMPARATORS, "model_comparator.sp")
     check_spread(offsets, "comparator offset")
     check_spread([sample["cs1_p"] for sample in samples], "Cs1 capacitance")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from model.parameters import SimulationError, bench_deck, capacitor_lines, shift_unit, staircase, spice_number
+from model.parameters import SimulationError, bench_deck, capacitor_lines, comparator_offsets, shift_unit, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -85,21 +85,46 @@ def test_opened_nets_are_what_the_deck_drives():
         assert modulator[name][0][position] in ("dout", "doutb", "x1p", "x1n", "x2p", "x2n"), (name, position)
 
 
-def test_comparator_staircase_matches_the_model():
-    text = " ".join(statements(BENCHES / "model_comparator.sp"))
-    drawn = re.search(r"vstair stair 0 pwl\(([^)]*)\)", text).group(1).split()
+def test_comparator_staircase():
+    # -15 mV to +15 mV by 1.5 mV, one step a 250 ns latch period, 2 ns ramps, from 20 ns
+    expected = [(0.0, -0.015)]
+    for index in range(21):
+        start = index * 250e-9 + 20e-9
+        expected += [(start, -0.015 + index * 0.0015), (start + 248e-9, -0.015 + index * 0.0015)]
+    lines = statements(BENCHES / "model_comparator.sp")
+    drawn = re.search(r"vstair stair 0 pwl\(([^)]*)\)", " ".join(lines)).group(1).split()
     points = [(spice_number(time), spice_number(value)) for time, value in zip(drawn[0::2], drawn[1::2])]
-    assert len(points) == len(staircase())
-    for (time, value), (expected_time, expected_value) in zip(points, staircase()):
+    assert len(points) == len(expected)
+    for (time, value), (expected_time, expected_value) in zip(points, expected):
         assert time == pytest.approx(expected_time, abs=1e-12)
         assert value == pytest.approx(expected_value, abs=1e-9)
-    end = spice_number(re.search(r"^tran \S+ (\S+)", "\n".join(statements(BENCHES / "model_comparator.sp")), re.M).group(1))
-    assert end >= points[-1][0]
+
+    # the control block reads the same staircase, to its end
+    text = "\n".join(lines)
+    assert spice_number(re.search(r"^tran \S+ (\S+)", text, re.M).group(1)) >= points[-1][0]
+    assert "while index < 21" in text
+    assert "let sample = floor(((index + 1)*250n - 5n)/grid + 0.5)" in text
+    assert "let offset_mv_$k = -(-15 + 1.5*(20.5 - ones))" in text
 
     # six comparators with their reset held off
     comparators = [item for item in instances(BENCHES / "model_comparator.sp").values() if item[1] == "comparator"]
     assert len(comparators) == 6
     assert all(nodes[3] == "vdd" for nodes, _, _ in comparators)
+
+
+def test_comparator_offsets():
+    figures = {f"changes_{index}": 1.0 for index in range(6)}
+    figures.update({f"offset_mv_{index}": value for index, value in enumerate([-0.75, 3.75, 0.75, -2.25, 0.75, 2.25])})
+    offsets = comparator_offsets(figures, 6, "deck")
+    assert offsets[1] == pytest.approx(3.75e-3)
+    assert offsets[3] == pytest.approx(-2.25e-3)
+
+    # a comparator that changes twice, or a missing offset, fails
+    with pytest.raises(SimulationError, match="comparator 2"):
+        comparator_offsets({**figures, "changes_2": 3.0}, 6, "deck")
+    del figures["offset_mv_5"]
+    with pytest.raises(SimulationError, match="offset_mv_5"):
+        comparator_offsets(figures, 6, "deck")
 
 
 @pytest.mark.parametrize("deck, parameters", [
