@@ -1,57 +1,155 @@
-Agreement of the model with the transistors
-===========================================
+Modulator bench
+===============
 
-The ``agreement`` bench runs the whole modulator on transistors for 200
-cycles from reset at one corner and one DC input, and the error model from
-the same reset with that corner's parameters. It prints both densities of
-ones over the last 160 cycles and their difference, which the
-specification's ``model_agreement`` row holds to 0.015 at x = -0.5, 0 and
-+0.5 of full scale at every corner. One bit in 160 moves a density by
-0.00625, so the row allows two bits.
+The ``modulator`` bench runs the whole modulator on transistors for 200 cycles
+from reset at one corner and one DC input, and then the error model's DC loop
+from the same reset at the same corner and input. signoff runs its command,
+``python3 benches/modulator.py``, at every corner for x = -0.5, 0 and +0.5 of
+full scale (``$SIGNOFF_XIN``). The rows ``density_typical``, ``density``,
+``power``, ``power_stretch``, ``wrong_decisions`` and ``model_agreement`` all
+read this one bench, so the agreement of the model costs no transistor run of
+its own.
 
-The transistor run is ``benches/modulator.sp`` as the ``modulator`` bench
-runs it, with the same drive, time-step options, breakpoints and decision
-count, so the bench also prints ``wrong_decisions``. The project's row
-``agreement_wrong_decisions`` holds it at 0, as ``wrong_decisions`` does for
-the long runs. The model part (``benches/agreement.py``) takes only what a
-DC density depends on, from ``model.parameters.dc_parameters``: the
-capacitor ratios from the netlist, the gain of both integrators at small
-signal and at the swing from the DC gain deck, and the comparator's offset
-from a staircase on one comparator without mismatch, since the transistor
-run draws no mismatch either. ``model.loop.dc_density`` then runs the loop
-with every noise term left out.
+Transistor run
+--------------
 
-Why it runs outside CI
-----------------------
+The transistor part is ``benches/modulator.sp``, a plain deck that
+``signoff sim`` could also run as it is. It includes
+``benches/modulator_drive.inc`` (the pins' drive, the long runs' options and
+breakpoints) and ``benches/decisions.inc`` (the decision count). The command
+writes it into ``$SIGNOFF_DIR`` with ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` included, its own includes read in, and its
+``.param xin`` and ``.param cycles`` lines set to the input and to 200
+(``model.parameters.bench_deck``). It runs on one thread through the model's
+deck runner, which stops on any ngspice error, 'timestep too small' or an
+aborted simulation.
 
-A 200-cycle run costs 10 to 15 CPU-minutes, because it takes about 1000
-Newton iterations a period and 92 % of its time is device evaluation
-(``iterations_per_period`` in ``signoff/pending``, and its attempts). The CI
-run of commit ffdbcaf, held to 2 cores, took 87 minutes and 169 CPU-minutes,
-of which the twelve long runs of the ``modulator`` bench took 129. This
-bench's twelve runs would add about as much again and take CI to about 150
-minutes on such a machine, against the 120 that it may take there. The bench
-therefore has its own configuration, ``agreement/agreement.toml``, which
-includes the locked limits and lists the same cells, drawn cell and
-simulator options as ``signoff/modulator.toml`` (``tests/test_agreement.py``
-checks that they agree).
-Run it with::
+A decision is wrong when its sign differs from that of x2 at its latch edge,
+where |x2| exceeds 20 mV. A cycle whose latch edge or decision is not found
+counts as wrong, because a failed ``meas`` keeps its old value.
 
-   make agreement
+Model run
+---------
 
-which calls ``signoff sim agreement/agreement.toml agreement`` on every
-core and leaves its logs in ``build/agreement``. In the sign-off run,
-``model_agreement`` has no bench and stands in ``signoff/pending`` with the
-result below.
+The model part takes only what a DC density depends on, from
+``model.parameters.dc_parameters`` at the same corner: the capacitor ratios
+from the netlist, the gain of both integrators at small signal and at the
+swing from ``benches/model_dc_gain.sp``, and the comparator's offset from
+``benches/model_comparator.sp`` without mismatch, since the transistor run
+draws none either. ``model.loop.dc_density`` then runs the loop from reset for
+200 cycles with every noise term left out, and counts the same last 160.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``density_error``
+     - |density - (1 + x)/2| of the transistor run, ones over the last 160
+       of 200 cycles
+     - ``density_typical``, ``density`` (at most 0.02)
+   * - ``power_uw``
+     - average power from every supply and reference pin over the same
+       cycles, clock generator included
+     - ``power`` (at most 120 uW), ``power_stretch`` (80 uW)
+   * - ``wrong_decisions``
+     - wrong decisions of the transistor run, missing ones included
+     - ``wrong_decisions`` (0)
+   * - ``density_transistor``, ``density_model``
+     - ones density over the last 160 cycles, transistors and model
+     -
+   * - ``density_difference``
+     - |density_transistor - density_model|
+     - ``model_agreement`` (at most 0.015)
+   * - ``decided``, ``missing_decisions``
+     - cycles judged for a wrong decision, and cycles whose latch edge or
+       decision was not found
+     -
+   * - ``x1_peak_v``, ``x1_side_peak_v``
+     - largest differential and single-side output of the first integrator
+       from the release
+     -
+   * - ``points_per_period``, ``iterations_per_period``
+     - accepted time points and Newton iterations a clock period, as progress
+     -
+
+One bit in 160 moves a density by 0.00625, so ``model_agreement`` allows two
+bits. The bench exits with 1 and its figures are void when ngspice stops or
+reports an error, when a figure is missing or not finite, when the run counted
+other than 160 cycles, or when a deck of the model fails.
+
+Run one point while you work with::
+
+   signoff sim signoff/modulator.toml modulator --corner typical --at xin=0.5
+
+``make run`` runs the three inputs at the typical corner.
+
+Cost and time-out
+-----------------
+
+A 200-cycle run takes about 1000 Newton iterations a period over 203.5
+periods, and its CPU time goes with the iterations, which do not depend on the
+machine. The bench's ``minutes`` is therefore set from the slowest measured
+run, scaled to 6.5 ms an iteration (the slowest machine seen) and doubled. The
+slowest run below, at slow_cold, took 211,426 iterations and 862 s of ngspice,
+and the model part took at most 54 s of CPU. Scaled, that is 24.6 minutes, so
+the bench may take 50. The model part adds less than a tenth to a run.
 
 Results
 -------
 
-These figures come from ``make agreement`` on the netlists, benches and model
-of commit a07c252, on 6 cores (2026-12-23,
-1693 s of wall time, 9877 s of CPU time). The first integrator is its
-extracted layout and the other blocks are schematics with estimated wire
-loads. Both rows were met at every point.
+The transistor runs below come from ``signoff sim`` of the bench at one
+corner and one input each, on the netlists and benches of commit 5395dfc, with
+the extracted first integrator and the other blocks as schematics with
+estimated wire loads. Both ran on one thread of a machine whose Newton
+iteration cost about 4 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, x
+     - ``density_error``
+     - Transistors, model, ``density_difference``
+     - ``power_uw``
+     - Decided, wrong
+     - Iterations a period, points a period
+     - CPU of the transistor part, of the model part
+   * - typical, +0.5
+     - 0.00625
+     - 0.74375, 0.75, 0.00625
+     - 79.46
+     - 144, 0
+     - 1011, 256
+     - 13.6 min, 54 s
+   * - slow_cold, +0.5
+     - 0.00625
+     - 0.74375, 0.75625, 0.0125
+     - 68.73
+     - 143, 0
+     - 1039, 251
+     - 14.4 min, 44 s
+
+Every row that reads the bench at these points was met. The slow_cold run
+ended without a report 7 s into its model part, after its transistor part had
+ended, and nothing in its logs gives a cause. Its transistor figures are those of its own log,
+and its model part was run again alone on the same header and cells at commit
+59e0fc7, which changed only how the comparator deck reports its offsets.
+
+Earlier runs
+------------
+
+Before the model ran inside the ``modulator`` bench, a separate agreement bench
+ran the same transistor deck and the same model part outside CI. Its run on
+the netlists, benches and model of commit a07c252 (6 cores, 2026-12-23,
+1693 s of wall time, 9877 s of CPU time) met both its rows at every point. The
+first integrator was its extracted layout and the other blocks schematics with
+estimated wire loads. The comparator has since taken its reset from rstb in
+place of an initial condition (commit 9901864), so these figures are of the
+earlier circuit.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +184,3 @@ loads. Both rows were met at every point.
      - 0.24375 / 0.5 / 0.75
      - 0.00625 / 0 / 0
      - 141, 133, 142 / 0
-
-The worst difference is 0.0125, two bits, at slow_cold with x = +0.5 and at
-slow_hot with x = -0.5. The transistor runs decided 128 to 150 of their
-cycles with |x2| above 20 mV and made no wrong decision.
-
-Commit 8b25c95 moved the transistor run onto the model's deck runner. One
-run of the bench at typical with x = +0.5 on that commit gave the same
-densities, a difference of 0.00625 and no wrong decision.

@@ -536,6 +536,14 @@ The comparator deck's save list hid the capacitor currents
    later control block, so the sense sources' currents were not kept. The
    capacitors' control block now starts with ``save all``.
 
+The noise deck found no OTA when run alone
+   Run with ``signoff sim`` as a plain deck, ``benches/model_noise.sp``
+   stopped with "unknown subckt: xota ... ota" at typical, because signoff
+   gives a plain deck only the listed cells that it instantiates, and the OTA
+   is not one of them. The model's own run found it in the netlist of all six
+   cells. The deck now includes ``circuits/ota.spice``. Where the cells'
+   netlist also defines the OTA, ngspice keeps that first definition.
+
 Decimator
 ---------
 

@@ -50,7 +50,7 @@ The main figures, worst over the four corners unless a corner is named, come fro
 | Peak SNDR | 88.6 dB at -2 dBFS (fast_hot) | none | model, `doc/plots.py` |
 | Input level for 0 dB SNDR | about -93 dBFS (fast_hot) | none | model, `doc/plots.py` |
 | Ones density over 160 cycles against (1 + x)/2 | within 0.00625 | within 0.02 | extracted first integrator, other blocks schematic |
-| Model against transistors, ones density | within 0.0125 | within 0.015 | model and transistors, `make agreement` |
+| Model against transistors, ones density | within 0.0125 | within 0.015 | model and transistors, agreement bench on commit a07c252 |
 | Power at 1.2 V, 27 °C, clock generator included | 79.6 uW | at most 120 uW, 80 uW stretch | extracted first integrator, other blocks schematic |
 | First integrator DC gain | 56.8 dB (fast_hot), 54.3 dB at the largest swing (slow_hot) | at least 50 dB | extracted |
 | First integrator phase margin, differential and common mode | 75.8 deg and 89.8 deg | at least 60 deg | extracted |
@@ -119,7 +119,7 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the run folder of the 
 
 ## Agreement of the model with the transistors
 
-The error model's density of ones agrees with the transistors within 0.0125 at every corner and at x = -0.5, 0 and +0.5 of full scale, against the specification's 0.015, over the last 160 of 200 cycles from reset. These figures come from `make agreement` on commit a07c252, with the extracted first integrator and the other blocks as schematics (`doc/agreement.rst`). That bench runs outside CI, because its twelve 200-cycle transistor runs cost 165 CPU-minutes, so the sign-off run lists `model_agreement` as open.
+The error model's density of ones agrees with the transistors within 0.0125 at every corner and at x = -0.5, 0 and +0.5 of full scale, against the specification's 0.015, over the last 160 of 200 cycles from reset. These figures come from the separate agreement bench on commit a07c252, with the extracted first integrator and the other blocks as schematics (`doc/agreement.rst`). That bench ran outside CI, because its twelve 200-cycle transistor runs cost 165 CPU-minutes, so the sign-off run of commit ffdbcaf lists `model_agreement` as open. The `modulator` bench now runs the model's DC loop beside each of its own long runs, so the next sign-off run judges the row.
 
 | Corner | Worst difference | At x | Wrong decisions |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The decimator went through the stock flow at 40 % core utilisation. Its standard
 ## Open items
 
 - `iterations_per_period` (1017.66 against 450) is a budget of the project's own on the CPU time of a long run, not a figure of the IP. Five recorded attempts show it out of reach with ngspice's trapezoidal rule (`doc/attempts/`).
-- `model_agreement` is met in its own run, which stays outside CI because of its CPU time (see above).
+- `model_agreement` was met in its own run, outside the CI run of commit ffdbcaf. The `modulator` bench now judges it in every sign-off run, and no CI run has been made with it yet.
 - `sndr_stretch` is missed: the model gives 85.38 to 88.09 dB against the 90 dB stretch. The first OTA's 1/f noise is the largest noise term at every corner, at two to four times its budget line (`doc/model.rst`).
 - Only the first integrator is drawn. Every other block is a schematic with estimated wire loads, and its area is an estimate.
 - The SNDR, and every noise term in it, is an estimate, because the OTA noise comes from `.noise` at the operating point.
