@@ -135,9 +135,10 @@ iteration cost about 4 ms.
 
 Every row that reads the bench at these points was met. The slow_cold run
 ended without a report 7 s into its model part, after its transistor part had
-ended, and nothing in its logs gives a cause. Its transistor figures are those of its own log,
-and its model part was run again alone on the same header and cells at commit
-59e0fc7, which changed only how the comparator deck reports its offsets.
+ended, and nothing in its logs gives a cause. Its transistor figures are those
+of its own log, and its model part was run again alone on the same header and
+cells at commit 59e0fc7, which changed only how the comparator deck reports
+its offsets.
 
 Earlier runs
 ------------

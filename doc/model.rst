@@ -161,6 +161,15 @@ The model's densities are compared with the transistors inside the
 200-cycle transistor run, and the ``model_agreement`` row holds the
 difference (``doc/agreement.rst``).
 
+When the decks moved from Python strings into plain decks under ``benches/``,
+one run of the ``model`` bench at fast_hot before (commit e11413a) and after
+(commit 59e0fc7) gave the same capacitors, gains, levels, comparator offsets
+and ratios, and time constants and noise terms within 1e-4. ``sndr_db`` went
+from 85.76 to 85.46 dB. The model's bitstream follows any small change of a
+parameter, and a change of 1e-4 in ``tau1_ns`` alone moves the SNDR of the
+same record by 0.27 dB, so this is the scatter of one record, not a change of
+the circuit.
+
 Results
 -------
 
@@ -258,4 +267,5 @@ netlist, so the noise transfer loses its double zero at DC and the ``sndr`` row
 must fail.
 On a copy with the patch, ``signoff sim signoff/modulator.toml model
 --corner typical`` gave 58.06 dB against 87.15 dB on the design (commit
-6d4c3e5).
+6d4c3e5). With the plain decks (commit 8863555), the patched copy gave
+58.85 dB at fast_hot against 85.46 dB on the design.
