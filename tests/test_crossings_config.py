@@ -29,8 +29,10 @@ def test_committed_configuration_follows_signoff():
     # a cell drawn in sign-off but still a schematic here
     ('schematic = "circuits/{cell}.spice"\n',
      'schematic = "circuits/{cell}.spice"\nlayout = "build/{cell}.gds"\n', "[library] differs"),
-    # another deck under a sign-off bench's name
+    # another deck under a sign-off bench's name, or other cells for it
     ('deck = "benches/clock_timing.sp"', 'deck = "benches/comparator_decision.sp"',
+     "bench clock_timing differs"),
+    ('deck = "benches/clock_timing.sp"', 'deck = "benches/clock_timing.sp"\ncell = ["clock_generator"]',
      "bench clock_timing differs"),
     # the sign-off corner of the same name, moved
     ('name = "slow_cold"\nprocess = "ss"\nvdd = 1.08', 'name = "slow_cold"\nprocess = "ss"\nvdd = 1.2',
