@@ -519,6 +519,31 @@ OTA 1/f noise is over its budget line
    each PMOS branch instead of 48 and 68) are expected to bring it toward its
    line, since 1/f noise falls with gate area. This has not been simulated.
 
+A note of ngspice cut a printed figure
+   The ``model`` bench at fast_hot stopped with "no value printed for
+   c_ci1_p_5_2" (``signoff sim`` of the model bench, commit fe14f60). The
+   deck's log held the line ``c_ci1_p_5_2 = 2.257Note: Starting dynamic gmin
+   stepping``, because ngspice writes its notes unbuffered to stderr while the
+   printed figures wait in the stdout buffer, and both went to one file. The
+   deck runner now writes stderr to a file of its own (``.err`` beside the
+   ``.log``) and checks both for errors.
+
+The comparator deck's save list hid the capacitor currents
+   When the capacitor sets of the mismatch run were first added after the
+   plain comparator deck, their ``.ac`` stopped with 'RHS
+   "abs(i(vcs1_p_0_0))/(2*pi*1e6)" invalid' (``signoff sim`` of the model
+   bench at fast_hot). The comparator deck's ``save`` line still held in the
+   later control block, so the sense sources' currents were not kept. The
+   capacitors' control block now starts with ``save all``.
+
+The noise deck found no OTA when run alone
+   Run with ``signoff sim`` as a plain deck, ``benches/model_noise.sp``
+   stopped with "unknown subckt: xota ... ota" at typical, because signoff
+   gives a plain deck only the listed cells that it instantiates, and the OTA
+   is not one of them. The model's own run found it in the netlist of all six
+   cells. The deck now includes ``circuits/ota.spice``. Where the cells'
+   netlist also defines the OTA, ngspice keeps that first definition.
+
 Decimator
 ---------
 
