@@ -21,26 +21,55 @@ LENGTH = (WORDS + decimator.FILL_WORDS) * decimator.RATIO
 TONE_AMPLITUDE = 0.5
 TONE_CYCLES = 5
 
+# Full-scale patterns, short because each word settles within three words of a change
+FULL_SCALE_WORDS = 24
+FULL_SCALE_LENGTH = (FULL_SCALE_WORDS + decimator.FILL_WORDS) * decimator.RATIO
+RUN_LENGTH = 1500
+NEAR_FULL_SCALE = 0.99
+
 SOURCES = [ROOT / "rtl" / "decimator.sv", ROOT / "benches" / "decimator_tb.sv"]
 
 
 def inputs():
-    """Tone and DC inputs in fractions of full scale, one a clock."""
+    """Tone and DC inputs of the loop in fractions of full scale, one a clock."""
     time = np.arange(LENGTH)
     tone = TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_CYCLES * time / LENGTH)
     streams = {"tone": tone}
     for level in (-0.5, 0.0, 0.5):
         streams[f"dc{level:+.1f}"] = np.full(LENGTH, level)
+    for level in (-NEAR_FULL_SCALE, NEAR_FULL_SCALE):
+        streams[f"dc{level:+.2f}"] = np.full(FULL_SCALE_LENGTH, level)
     return streams
+
+
+def bitstreams():
+    """Every stream of the bench: the loop's bits for each input, then runs of ones and zeros."""
+    streams = {name: loop.simulate(x, seed=SEED) for name, x in inputs().items()}
+
+    # Alternate runs long enough for two full-scale words of each sign in every run
+    clocks = np.arange(FULL_SCALE_LENGTH)
+    streams["runs"] = (clocks // RUN_LENGTH % 2 == 0).astype(np.uint8)
+    return streams
+
+
+def runs(bits):
+    """Runs of equal bits as (bit, length) pairs."""
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        return []
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [len(bits)]))
+    return [(int(bits[start]), int(end - start)) for start, end in zip(starts, ends)]
 
 
 def write_stimulus(path, bitstreams):
     with open(path, "w", encoding="ascii") as handle:
         handle.write(f"{len(bitstreams)}\n")
         for bits in bitstreams:
-            handle.write(f"{len(bits)}\n")
-            handle.write("\n".join(str(int(bit)) for bit in bits))
-            handle.write("\n")
+            pairs = runs(bits)
+            handle.write(f"{len(pairs)}\n")
+            handle.write("".join(f"{bit} {length}\n" for bit, length in pairs))
 
 
 def read_words(path, streams):
@@ -82,15 +111,12 @@ def main():
         return 2
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Make the bitstreams of the ideal loop with a fixed seed
-    streams = inputs()
-    bitstreams = []
-    for name, x in streams.items():
-        bits = loop.simulate(x, seed=SEED)
-        bitstreams.append(bits)
+    # Make the bitstreams, the ideal loop's with a fixed seed
+    streams = bitstreams()
+    for name, bits in streams.items():
         print(f"{name}: {len(bits)} bits, ones density {bits.mean():.4f}", flush=True)
     stimulus = folder / "decimator_bits.txt"
-    write_stimulus(stimulus, bitstreams)
+    write_stimulus(stimulus, streams.values())
 
     # Compile and run the testbench in Icarus
     words_path = folder / "decimator_words.txt"
@@ -101,7 +127,7 @@ def main():
         text = run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+words={words_path}"], folder / "vvp.log")
         unknown = read_figure(text, "unknown_outputs")
         samples = read_figure(text, "samples")
-        received = read_words(words_path, len(bitstreams))
+        received = read_words(words_path, len(streams))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"decimator: error: {error}", file=sys.stderr)
         return 1
@@ -113,7 +139,7 @@ def main():
     # Compare every word with the model's, bit for bit
     mismatches = 0
     total = 0
-    for (name, _), bits, got in zip(streams.items(), bitstreams, received):
+    for (name, bits), got in zip(streams.items(), received):
         expected = [to_binary(word) for word in decimator.decimate(bits)]
         if not got:
             print(f"decimator: error: no word came out for {name}", file=sys.stderr)

@@ -19,8 +19,10 @@ module decimator_tb;
   int          stimulus;
   int          words;
   int          streams;
+  int          run_count;
   int          length;
   int          value;
+  int          bits;
   int          stream;
   int          active_stream = 0;
   bit          checking = 1'b0;
@@ -39,12 +41,15 @@ module decimator_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // Count output bits that are X or Z
+  // The reduction XOR is X whenever any bit is, so the bits are only counted then. This keeps
+  // the long full-scale streams cheap.
   task automatic sample_outputs();
     logic [WIDTH:0] outputs;
     outputs = {data_out, data_valid};
     samples++;
-    for (int index = 0; index <= WIDTH; index++)
-      if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown_bits++;
+    if ((^outputs) !== 1'b0 && (^outputs) !== 1'b1)
+      for (int index = 0; index <= WIDTH; index++)
+        if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown_bits++;
   endtask
 
   // Sample every output once a clock, half a period after the edge
@@ -81,17 +86,20 @@ module decimator_tb;
 
     // Run each stream from its own reset
     for (stream = 0; stream < streams; stream++) begin
-      if ($fscanf(stimulus, "%d", length) != 1) $fatal(1, "no length for stream %0d", stream);
-      $display("stream %0d: %0d bits", stream, length);
+      if ($fscanf(stimulus, "%d", run_count) != 1) $fatal(1, "no run count for stream %0d", stream);
       reset_decimator();
       active_stream = stream;
 
-      // Drive each bit as DOUT does, 150 ns after the latch clock
-      for (int index = 0; index < length; index++) begin
-        if ($fscanf(stimulus, "%d", value) != 1) $fatal(1, "stream %0d ends at bit %0d", stream, index);
+      // Drive each run of equal bits as DOUT does, 150 ns after the latch clock
+      bits = 0;
+      for (int run = 0; run < run_count; run++) begin
+        if ($fscanf(stimulus, "%d %d", value, length) != 2) $fatal(1, "stream %0d ends at run %0d", stream, run);
+        if ((value != 0 && value != 1) || length < 1) $fatal(1, "stream %0d has a bad run %0d", stream, run);
         #(DOUT_DELAY) bit_in = value[0];
-        @(posedge clk);
+        repeat (length) @(posedge clk);
+        bits += length;
       end
+      $display("stream %0d: %0d bits in %0d runs", stream, bits, run_count);
     end
 
     // Let the last word be sampled

@@ -1,5 +1,6 @@
 # Decimator model tests
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,6 +13,13 @@ from model import decimator  # noqa: E402
 
 RATIO = decimator.RATIO
 FULL_SCALE = decimator.FULL_SCALE
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "decimator.py"
+specification = importlib.util.spec_from_file_location("decimator_bench", SCRIPT)
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+REGISTERS = ["integrator1", "integrator2", "integrator3", "delay1", "delay2", "delay3", "comb1", "comb2", "comb3", "data_out"]
 
 
 def register_decimator(bits):
@@ -38,6 +46,27 @@ def register_decimator(bits):
         )
         count = 0 if strobe else count + 1
     return words
+
+
+def wrap_to(values, width):
+    half = 1 << (width - 1)
+    return ((np.asarray(values, dtype=np.int64) + half) % (1 << width)) - half
+
+
+def short_register_words(bits, register):
+    """Valid words of the RTL with one register or comb declared one bit short."""
+    width = {name: decimator.WIDTH for name in REGISTERS}
+    width[register] = decimator.WIDTH - 1
+    delayed = decimator.delayed
+    sample = 2 * np.asarray(bits, dtype=np.int64) - 1
+    integrator1 = wrap_to(np.cumsum(sample), width["integrator1"])
+    integrator2 = wrap_to(np.cumsum(delayed(integrator1)), width["integrator2"])
+    integrator3 = wrap_to(np.cumsum(delayed(integrator2)), width["integrator3"])
+    samples = delayed(integrator3)[np.arange(RATIO - 1, len(bits), RATIO)]
+    comb1 = wrap_to(decimator.wrap(samples - wrap_to(delayed(samples), width["delay1"])), width["comb1"])
+    comb2 = wrap_to(decimator.wrap(comb1 - wrap_to(delayed(comb1), width["delay2"])), width["comb2"])
+    comb3 = wrap_to(decimator.wrap(comb2 - wrap_to(delayed(comb2), width["delay3"])), width["comb3"])
+    return wrap_to(comb3, width["data_out"])[decimator.FILL_WORDS:]
 
 
 def convolved_words(bits):
@@ -114,3 +143,50 @@ def test_wrap_keeps_the_low_bits():
 def test_rejects_other_symbols():
     with pytest.raises(ValueError):
         decimator.decimate(np.array([0, 1, 2]))
+
+
+# Streams of the bench
+@pytest.fixture(scope="module")
+def streams():
+    return bench.bitstreams()
+
+
+def test_runs_give_back_the_bits():
+    rng = np.random.default_rng(5)
+    bits = rng.integers(0, 2, 3000).astype(np.uint8)
+    pairs = bench.runs(bits)
+    assert all(length > 0 for _, length in pairs)
+    np.testing.assert_array_equal(np.concatenate([np.full(length, bit) for bit, length in pairs]), bits)
+
+
+def test_streams_are_fixed(streams):
+    first = streams
+    second = bench.bitstreams()
+    assert list(first) == list(second)
+    for name in first:
+        np.testing.assert_array_equal(first[name], second[name])
+
+
+def test_runs_reach_both_full_scale_words(streams):
+    words = decimator.decimate(streams["runs"])
+    assert (words == FULL_SCALE).sum() >= 4
+    assert (words == -FULL_SCALE).sum() >= 4
+
+
+@pytest.mark.parametrize("name, sign", [("dc+0.99", 1), ("dc-0.99", -1)])
+def test_near_full_scale_words_pass_the_top_bit(streams, name, sign):
+    words = sign * decimator.decimate(streams[name])
+    assert (words > 2 ** (decimator.WIDTH - 2)).all()
+    assert (words > 0.98 * FULL_SCALE).all() and (words < FULL_SCALE).all()
+
+
+def test_register_copy_with_full_widths_matches(streams):
+    bits = streams["dc+0.99"]
+    np.testing.assert_array_equal(short_register_words(bits, "none"), decimator.decimate(bits))
+
+
+# A first integrator one bit short wraps only after 2^23 clocks of full scale, longer than the bench.
+@pytest.mark.parametrize("register", [name for name in REGISTERS if name != "integrator1"])
+def test_streams_catch_a_register_one_bit_short(streams, register):
+    differing = sum(int((short_register_words(bits, register) != decimator.decimate(bits)).sum()) for bits in streams.values())
+    assert differing > 0
