@@ -26,16 +26,16 @@ rd d_drive d 100
 vdb_source db_drive 0 0
 rdb db_drive db 100
 
-* blocks as the modulator wires them, without the comparator
-* The comparator loads only x2 and the latch clock, and d is driven here, so it cannot
-* move the first integrator's summing node. Left out, it saves a sixth of the iterations.
+* blocks as the modulator wires them, the second integrator by its input branch alone
+* x2 and the comparator do not act on the first integrator while d is driven, so only the
+* branch that samples x1 is simulated. This takes about a third of the devices out.
 xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
 xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
 xselect d db p2d rp rpb rn rnb vdd 0 reference_select
 xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
-xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
-+ bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
+xsecond x1p x1n vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb vcm vcmi vdd 0
++ second_integrator_input
 
 * wire loads of the modulator top level
 XCWP1 p1 0 cparasitic c=100f
@@ -52,8 +52,39 @@ XCWRN rn 0 cparasitic c=60f
 XCWRNB rnb 0 cparasitic c=60f
 XCWX1P x1p 0 cparasitic c=30f
 XCWX1N x1n 0 cparasitic c=30f
-XCWX2P x2p 0 cparasitic c=20f
-XCWX2N x2n 0 cparasitic c=20f
+
+* input branch of the second integrator
+.include ../circuits/transmission_gate.spice
+* Each line is the second integrator's own (tests/test_offset_bench.py checks it). Its
+* summing nodes keep their reset switch and wire load, which hold the top plates in reset.
+.subckt second_integrator_input in_p in_n vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
++ rp rpb rn rnb rst rstb vcm vcmi vdd vss
+XCAP top_p input_p cap_cmim w=12.91u l=12.91u
+XCBP top_p reference_p cap_cmim w=8.165u l=8.165u
+XCWP1 input_p vss cparasitic c=5f
+XCWP2 reference_p vss cparasitic c=5f
+XSTP top_p vcmi p1 p1b vdd vss transmission_gate_nmos
+XSSP top_p sum_p p2 p2b vdd vss transmission_gate_nmos
+XSIP input_p in_p p1d p1db vdd vss transmission_gate
+XSAP input_p vcm p2d p2db vdd vss transmission_gate
+XSRPP reference_p vrefp rp rpb vdd vss transmission_gate
+XSRNP reference_p vrefn rn rnb vdd vss transmission_gate
+XCWP3 sum_p vss cparasitic c=20f
+XRSP sum_p vcmi rst rstb vdd vss transmission_gate_nmos
+XCAN top_n input_n cap_cmim w=12.91u l=12.91u
+XCBN top_n reference_n cap_cmim w=8.165u l=8.165u
+XCWN1 input_n vss cparasitic c=5f
+XCWN2 reference_n vss cparasitic c=5f
+XSTN top_n vcmi p1 p1b vdd vss transmission_gate_nmos
+XSSN top_n sum_n p2 p2b vdd vss transmission_gate_nmos
+XSIN input_n in_n p1d p1db vdd vss transmission_gate
+XSAN input_n vcm p2d p2db vdd vss transmission_gate
+XSRPN reference_n vrefn rp rpb vdd vss transmission_gate
+XSRNN reference_n vrefp rn rnb vdd vss transmission_gate
+XCWN3 sum_n vss cparasitic c=20f
+XRSN sum_n vcmi rst rstb vdd vss transmission_gate_nmos
+XSBB reference_p reference_n p1d p1db vdd vss transmission_gate
+.ends second_integrator_input
 
 * A looser truncation tolerance than the configuration's takes about a third fewer
 * iterations across the release, and moved no offset by more than a few uV.
