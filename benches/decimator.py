@@ -27,6 +27,12 @@ FULL_SCALE_LENGTH = (FULL_SCALE_WORDS + decimator.FILL_WORDS) * decimator.RATIO
 RUN_LENGTH = 1500
 NEAR_FULL_SCALE = 0.99
 
+# All ones until the first integrator has passed 2^23, and a few words more
+# A first integrator one bit short wraps only there, so no shorter stream can show it. The
+# stream costs about 45 s of Icarus time.
+LONG_WORDS = 2 ** (decimator.WIDTH - 2) // decimator.RATIO + 8
+LONG_LENGTH = LONG_WORDS * decimator.RATIO
+
 SOURCES = [ROOT / "rtl" / "decimator.sv", ROOT / "benches" / "decimator_tb.sv"]
 
 
@@ -43,12 +49,13 @@ def inputs():
 
 
 def bitstreams():
-    """Every stream of the bench: the loop's bits for each input, then runs of ones and zeros."""
+    """Every stream of the bench: the loop's bits for each input, runs of ones and zeros, and a long run of ones."""
     streams = {name: loop.simulate(x, seed=SEED) for name, x in inputs().items()}
 
     # Alternate runs long enough for two full-scale words of each sign in every run
     clocks = np.arange(FULL_SCALE_LENGTH)
     streams["runs"] = (clocks // RUN_LENGTH % 2 == 0).astype(np.uint8)
+    streams["ones"] = np.ones(LONG_LENGTH, dtype=np.uint8)
     return streams
 
 

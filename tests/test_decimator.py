@@ -185,8 +185,12 @@ def test_register_copy_with_full_widths_matches(streams):
     np.testing.assert_array_equal(short_register_words(bits, "none"), decimator.decimate(bits))
 
 
-# A first integrator one bit short wraps only after 2^23 clocks of full scale, longer than the bench.
-@pytest.mark.parametrize("register", [name for name in REGISTERS if name != "integrator1"])
+def test_long_stream_passes_the_first_integrators_top_bit(streams):
+    integrator1, _, _ = decimator.integrators(streams["ones"])
+    assert integrator1.max() > 2 ** (decimator.WIDTH - 2)
+
+
+@pytest.mark.parametrize("register", REGISTERS)
 def test_streams_catch_a_register_one_bit_short(streams, register):
     differing = sum(int((short_register_words(bits, register) != decimator.decimate(bits)).sum()) for bits in streams.values())
     assert differing > 0
