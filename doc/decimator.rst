@@ -89,16 +89,55 @@ the modulator's release.
 Testbench
 ---------
 
-The ``decimator`` bench (``benches/decimator.py``) makes four bitstreams of
-25,750 bits each (103 words) from the ideal loop of the model
-(``model.loop.simulate`` with seed 0): a tone of 0.5 of full scale with five
-cycles in the record, and DC inputs of -0.5, 0 and +0.5 of full scale. It
-writes them as the test input ``decimator_bits.txt`` in its run folder,
-compiles ``benches/decimator_tb.sv`` with the RTL in Icarus
-(``iverilog -g2012``) and runs it with ``vvp``. The testbench drives each bit
-150 ns after the rising edge, as DOUT does, and writes every word that it
-sees with ``data_valid`` high. The script then compares every word with the
-model's, bit for bit.
+The ``decimator`` bench (``benches/decimator.py``) compiles
+``benches/decimator_tb.sv`` with the RTL in Icarus (``iverilog -g2012``),
+runs it with ``vvp`` on a set of fixed bitstreams, and compares every word
+with the model's, bit for bit. The streams are made in the order below and
+never change, because the loop's streams come from the ideal loop of the
+model (``model.loop.simulate``) with seed 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stream
+     - Bits
+     - Valid words
+     - Content
+   * - ``tone``
+     - 25,750
+     - 100
+     - loop, a tone of 0.5 of full scale with five cycles in the record
+   * - ``dc-0.5``, ``dc+0.0``, ``dc+0.5``
+     - 25,750 each
+     - 100 each
+     - loop, DC inputs
+   * - ``dc-0.99``, ``dc+0.99``
+     - 6,750 each
+     - 24 each
+     - loop, DC inputs near full scale, words within 1.3 % of ±15,625,000
+   * - ``runs``
+     - 6,750
+     - 24
+     - 1,500 ones and 1,500 zeros in turn, so that every run gives two or
+       three words of exactly +15,625,000 or -15,625,000
+   * - ``ones``
+     - 8,390,500
+     - 33,559
+     - all ones, until the first integrator has passed 2^23 and for a few
+       words more
+
+The full-scale streams are there because a word near full scale needs all
+25 bits. At ±0.5 of full scale the word stays below 2^23, so a third comb
+or an output register one bit short gives the right words. The first
+integrator moves by one a clock, so it passes 2^23 only after 8,388,608
+clocks of full scale (about 17 s of the modulator's clock), and the
+``ones`` stream is the only one long enough to show a first integrator one
+bit short. That stream takes about 45 s of the bench's 47 s of CPU time.
+
+The script writes the streams as the test input ``decimator_bits.txt`` in
+its run folder, as runs of equal bits (one ``bit length`` pair a line). The
+testbench drives each run 150 ns after the rising edge, as DOUT does, and
+writes every word that it sees with ``data_valid`` high.
 
 Each stream starts from its own reset, asserted 0.7 of a period after a
 rising edge and released 0.3 of a period after one. The reset test samples
@@ -122,7 +161,7 @@ or reset only by a clock, is counted.
      - output bits that are X or Z after a reset, over all samples
    * - ``words``
      - none
-     - valid words compared (400)
+     - valid words compared (34,031)
 
 The script exits non-zero, and so gives no figure, if Icarus fails, if a
 stream gives no word, or if a stream gives a different number of words from
@@ -131,18 +170,92 @@ the model. To run the bench alone, use::
    signoff sim signoff/modulator.toml decimator --out build/decimator
 
 or ``python3 benches/decimator.py FOLDER`` from the project's root. In
-``signoff sim signoff/modulator.toml decimator --out /tmp/dec/sim1`` (the
-RTL and bench of commit 8f28aec) the bench compared 400 words with
-``mismatches`` = 0 and ``unknown_outputs`` = 0 over 103,025 samples, in 3.4 s
-of wall time and 3.8 s of CPU time.
+``signoff sim signoff/modulator.toml decimator --out build/decimator_new1``
+(the RTL and bench of commit 4f6eae2) the bench compared
+34,031 words with ``mismatches`` = 0 and ``unknown_outputs`` = 0, in 46 s
+of wall time and 46 s of CPU time on one core.
 
-The model's own tests are in ``tests/test_decimator.py`` (``make test`` runs
-them with pytest). They check the full-scale words of all ones and all zeros,
-the exact words of periodic patterns whose period divides 250 (0, +0.6, -0.2
-and -0.8 of full scale), a direct convolution with the sinc3 kernel, a
-clock-by-clock copy of the RTL's registers, and a 100,000-bit stream whose
-unbounded third integrator passes 2^24 while the wrapped words still match
-the convolution.
+Registers one bit short
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each register and comb of the RTL was declared one bit short in turn
+(``logic signed [WIDTH-2:0]``, the rest of the design unchanged), in a copy
+of ``rtl``, ``benches`` and ``model``, and the bench was run there with
+``python3 benches/decimator.py FOLDER``, once with the bench of commit
+fe14f60 and once with the bench of commit 4f6eae2. The table gives the
+words that differ from the model's (logic, Icarus).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short register
+     - Words that differ, bench of fe14f60
+     - Words that differ, bench of 4f6eae2
+     - Of these, in ``ones``
+   * - ``integrator1``
+     - 0
+     - 2
+     - 2
+   * - ``integrator2``
+     - 18
+     - 16,432
+     - 16,410
+   * - ``integrator3``
+     - 139
+     - 17,407
+     - 17,236
+   * - ``comb1``
+     - 138
+     - 16,888
+     - 16,716
+   * - ``comb2``
+     - 122
+     - 31,440
+     - 31,254
+   * - ``comb3``
+     - 0
+     - 33,631
+     - 33,559
+   * - ``delay1``
+     - 163
+     - 17,085
+     - 16,885
+   * - ``delay2``
+     - 159
+     - 17,093
+     - 16,887
+   * - ``delay3``
+     - 156
+     - 16,973
+     - 16,781
+
+Without the ``ones`` stream, a third comb one bit short already fails on
+the ±0.99 and ``runs`` streams (every one of their 72 words differs), but a
+first integrator one bit short gives no differing word. With it, the first
+integrator one bit short gave words 33,552 and 33,553 of ``ones`` as
+``1111011100110101100101000`` against the model's
+``0111011100110101100101000``, in 55 s of CPU time for the whole bench.
+The copy differed from the RTL in these lines:
+
+.. code-block:: diff
+
+   -  logic signed [WIDTH-1:0] integrator1, integrator2, integrator3;
+   +  logic signed [WIDTH-1:0] integrator2, integrator3;
+   +  logic signed [WIDTH-2:0] integrator1;
+
+``tests/test_decimator.py`` holds a copy of the RTL's registers in numpy
+whose widths can be set one by one, and checks that the bench's streams
+give differing words for every register one bit short. It also checks the
+streams themselves: that they are the same on every call, that ``runs``
+reaches both full-scale words, that the ±0.99 words pass 2^23, and that
+``ones`` takes the first integrator past 2^23.
+
+The model's own tests in the same file check the full-scale words of all
+ones and all zeros, the exact words of periodic patterns whose period
+divides 250 (0, +0.6, -0.2 and -0.8 of full scale), a direct convolution
+with the sinc3 kernel, a clock-by-clock copy of the RTL's registers, and a
+100,000-bit stream whose unbounded third integrator passes 2^24 while the
+wrapped words still match the convolution.
 
 Flow
 ----
@@ -217,8 +330,8 @@ Planted fault
 ``tests/faults/comb_delay_one_bit_short.patch`` declares the third comb's
 delay register one bit short. That register holds a running sum of the
 words, so it loses its top bit and the words leave the model, and
-``decimator_match`` must fail. Note that a first integrator one bit short is not caught by these streams.
-That integrator moves by one a clock, so it never leaves ±2^23 within 25,750
-bits, and the bench gave ``mismatches`` = 0 on a copy with that slip. In
-operation it would wrap after about 2^23 clocks of a DC input (17 s at full
-scale).
+``decimator_match`` must fail. On a copy of commit 4f6eae2 with the patch
+applied, ``signoff sim signoff/modulator.toml decimator --out
+build/fault_comb`` missed the row with 16,973 differing words (logic), of
+which 16,781 come from the ``ones`` stream. The bench before the
+full-scale streams gave 156 in the CI run of commit ffdbcaf.

@@ -151,6 +151,67 @@ DC gain at the swing
    others come from the final ``signoff sim`` run of the ``modulator`` bench.
    The gains come from ``signoff sim`` of ``integrator_loop``, schematic.
 
+Offset bench spent its time outside the first integrator
+   ``integrator_offset`` took 2500 to 3240 Newton iterations a run, of
+   which a quarter to a third went to the operating point, which always
+   needs gmin stepping. Of about 400 time points, some 365 fell in the
+   50 ns after the release, and the 550 ns that follow took 32, so a larger
+   maximum step or a shorter run would have saved little. The bench
+   simulated the whole second integrator and the comparator, though only
+   the second integrator's input branch loads x1 in phase 1 and d is driven
+   by the bench. The deck now holds that branch alone, line for line the
+   second integrator's own (``tests/test_offset_bench.py`` checks it),
+   leaves the comparator out and sets trtol 30. No sample moved by more
+   than 0.011 mV.
+
+   The figures below come from ``signoff sim signoff/modulator.toml
+   integrator_offset --corner CORNER --samples 20 -j 2`` with the deck of
+   commit fe14f60 (before) and of commit fc231fd (after), extracted first
+   integrator and schematic of the other blocks. The counts before come
+   from the same decks rerun in ngspice with ``rusage all`` added. CPU
+   time varied by a factor of 1.5 with the load of the machine, so it was
+   taken from five pairs of runs, the old and the new deck of one sample
+   at the same time on two cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Mean ± 3 sigma before (mV)
+        - Mean ± 3 sigma after (mV)
+        - Largest change of a sample (mV)
+        - Iterations a run, before and after
+        - Time points a run, before and after
+        - CPU s a run, before and after (samples 1 to 5)
+      * - typical
+        - -2.522 to +1.626
+        - -2.520 to +1.628
+        - 0.0039
+        - 2502 to 2923, 1893 to 2252
+        - 389 to 432, 236 to 251
+        - 11.3 to 13.1, 5.7 to 7.2
+      * - slow_cold
+        - -2.449 to +1.513
+        - -2.446 to +1.514
+        - 0.0048
+        - 2790 to 3237, 2212 to 2508
+        - 389 to 421, 237 to 248
+        - 10.9 to 16.9, 5.8 to 8.3
+      * - slow_hot
+        - -2.485 to +1.604
+        - -2.484 to +1.607
+        - 0.0049
+        - not counted, 1717 to 2152
+        - not counted, 224 to 245
+        - not measured
+      * - fast_hot
+        - -2.517 to +1.709
+        - -2.514 to +1.708
+        - 0.0106
+        - not counted, 1719 to 2223
+        - not counted, 232 to 255
+        - not measured
+
 Multitone crest factor
    Tones injected in phase had a crest factor of 7, and a 4 uA common-mode
    current tone clipped the 1 uA CMFB sinks. The fit residual then exceeded
@@ -533,10 +594,15 @@ Flow script reported no CPU time
    a command substitution, which is a subshell with no children. The script
    now writes ``times`` to a file from its own shell.
 
-A short first integrator is not caught
+A short first integrator was not caught
    On a copy whose first integrator was one bit short, the ``decimator``
-   bench gave 0 mismatches. That integrator moves by at most one a clock, so
-   it stays inside ±2^23 over the bench's 25,750 bits, while in operation it
-   would wrap after about 17 s of a full-scale input. The planted fault
-   shortens the third comb's delay instead, which the bench catches, and
-   every register keeps the full 25 bits.
+   bench gave 0 mismatches. That integrator moves by at most one a clock,
+   so it stayed inside ±2^23 over the bench's 25,750-bit streams, while in
+   operation it would wrap after about 17 s of a full-scale input. A third
+   comb one bit short was missed as well, because no stream drove the word
+   past 2^23. The bench now also runs streams at ±0.99 of full scale from
+   the model's loop, alternating runs of 1,500 ones and zeros, and one run
+   of 8,390,500 ones that takes the first integrator past 2^23. Every
+   register and comb one bit short now fails ``decimator_match``, the first
+   integrator with 2 differing words (logic, ``doc/decimator.rst``), at the
+   cost of about 45 s of Icarus time for the long run.

@@ -97,13 +97,13 @@ Two commands do all the set-up.
 | `make agreement` | runs the error model against the transistors at every corner and input, outside CI (`doc/agreement.rst`) |
 | `make plots RUN="name"` | draws the datasheet's plots from the run in `build/signoff/modulator` |
 
-`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). The `decimator` bench compares 34,031 words with the model's, from loop streams at ±0.5 and ±0.99 of full scale, runs of ones and zeros, and one run of 8,390,500 ones that takes the first integrator past 2^23. It takes about 47 s of CPU time, 45 s of it that long run, and every register of the RTL one bit short fails it. The `integrator_offset` bench simulates only the input branch of the second integrator and leaves out the comparator, which neither acts on the first integrator's summing node. It takes 5.7 to 8.3 s of CPU time a run against 10.9 to 16.9 s before that change (pairs of runs at typical and slow_cold, extracted first integrator, `doc/design_notes.rst`, section "Offset bench spent its time outside the first integrator"). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
 
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout and signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item.
 
-The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The agreement bench would add twelve more 200-cycle runs, so it runs outside CI (`make agreement`). The run of commit 8b25c95, which changed only how the agreement bench and the model run their decks, passed `.ci/run` on a clean clone with 8 cores in 1513 s and 176 CPU-minutes, with the same figures in every row and the same three faults caught.
+The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The agreement bench would add twelve more 200-cycle runs, so it runs outside CI (`make agreement`). Since that run the `decimator` bench has grown from about 4 s to about 47 s, and it runs twice in CI, once for its rows and once for the planted comb fault, while the 80 runs of `integrator_offset` take about half their former CPU time. The run of commit 8b25c95, which changed only how the agreement bench and the model run their decks, passed `.ci/run` on a clean clone with 8 cores in 1513 s and 176 CPU-minutes, with the same figures in every row and the same three faults caught.
 
 ## Benches that no row uses
 
