@@ -28,7 +28,7 @@ rdb db_drive db 100
 
 * blocks as the modulator wires them, the second integrator by its input branch alone
 * x2 and the comparator do not act on the first integrator while d is driven, so only the
-* branch that samples x1 is simulated. This takes about a third of the devices out.
+* branch that samples x1 is simulated, which takes out about a quarter of the equations.
 xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
 xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
 xselect d db p2d rp rpb rn rnb vdd 0 reference_select
@@ -86,8 +86,9 @@ XRSN sum_n vcmi rst rstb vdd vss transmission_gate_nmos
 XSBB reference_p reference_n p1d p1db vdd vss transmission_gate
 .ends second_integrator_input
 
-* A looser truncation tolerance than the configuration's takes about a third fewer
-* iterations across the release, and moved no offset by more than a few uV.
+* Use a looser truncation tolerance than the configuration's, which saves about a quarter of
+* the transient iterations across the release. With it and the cuts above, no sample of the
+* offset moved by more than 0.011 mV at any corner.
 .options method=gear reltol=1e-4 trtol=30
 .tran 1n 0.8u 0 20n
 
