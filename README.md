@@ -96,7 +96,7 @@ Two commands do all the set-up.
 | `make test` | draws the layout, then runs `signoff run` whole on every configuration in `signoff/`, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
 | `make plots RUN="name"` | draws the datasheet's plots from the run in `build/signoff/modulator` |
 
-`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). The `decimator` bench compares 34,031 words with the model's, from loop streams at ±0.5 and ±0.99 of full scale, runs of ones and zeros, and one run of 8,390,500 ones that takes the first integrator past 2^23. It takes about 47 s of CPU time, 45 s of it that long run, and every register of the RTL one bit short fails it. The `integrator_offset` bench simulates only the input branch of the second integrator and leaves out the comparator, which neither acts on the first integrator's summing node. It takes 5.7 to 8.3 s of CPU time a run against 10.9 to 16.9 s before that change (pairs of runs at typical and slow_cold, extracted first integrator, `doc/design_notes.rst`, section "Offset bench spent its time outside the first integrator"). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
 
 ## Continuous integration
 
