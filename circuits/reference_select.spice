@@ -20,20 +20,20 @@ XMPB y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps
 
 * local complement of p2d
 * only two gate inputs ride on it, so its edge is much faster than the outputs
-XMN p2dn p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP p2dn p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN p2dn p2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP p2dn p2d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCW1 p2dn vss cparasitic c=2f
 
 * complements of the selects, one gate from p2d
 * the parallel PMOS turn the PMOS switches off, so they are the wide ones
-* series NMOS 2u each turn the switches on, where speed only lengthens the gap
-XGPB d p2d rpb vdd vss reference_select_nand wn=2u wp=3u
-XGNB db p2d rnb vdd vss reference_select_nand wn=2u wp=3u
+* series NMOS 3u each turn the switches on, the last event after a falling clock edge
+XGPB d p2d rpb vdd vss reference_select_nand wn=3u wp=3u
+XGNB db p2d rnb vdd vss reference_select_nand wn=3u wp=3u
 
 * selects, one gate from the local complement
 * the parallel NMOS turn the NMOS switches off and are sized for 0.3 pF
-* series PMOS 4u each turn the switches on, where speed only lengthens the gap
-XGP db p2dn rp vdd vss reference_select_nor wn=1.5u wp=4u
-XGN d p2dn rn vdd vss reference_select_nor wn=1.5u wp=4u
+* series PMOS 8u each turn the switches on, the last event after a falling clock edge
+XGP db p2dn rp vdd vss reference_select_nor wn=1.5u wp=8u
+XGN d p2dn rn vdd vss reference_select_nor wn=1.5u wp=8u
 
 .ends reference_select
