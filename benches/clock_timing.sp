@@ -39,7 +39,7 @@ Crnb rnb 0 0.3p
 
 .control
 set num_threads=1
-save v(vdd_clock) v(reset) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(latch) v(rst) v(rstb) v(rp) v(rpb) v(rn) v(rnb) i(Vclock_supply) i(Vselect_supply)
+save v(clk) v(vdd_clock) v(reset) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(latch) v(rst) v(rstb) v(rp) v(rpb) v(rn) v(rnb) i(Vclock_supply) i(Vselect_supply)
 tran 0.1n 11.5u 0 5n
 
 * thresholds
@@ -53,6 +53,10 @@ let advance_max_ns = 0
 let skew_ns = 0
 let latch_lead_ns = 1e3
 let latch_after_p2d_ns = 1e3
+let rise_first_ns = 1e3
+let rise_last_ns = -1e3
+let fall_first_ns = 1e3
+let fall_last_ns = -1e3
 
 * step through the four clock edges of each decision after reset
 foreach edge 4 5 6 7 8 9 10 11
@@ -60,8 +64,10 @@ foreach edge 4 5 6 7 8 9 10 11
   let stop = start + 0.5e-6
   if $edge < 7.5
     set select = rp
+    set select_b = rpb
   else
     set select = rn
+    set select_b = rnb
   end
 
   * name the phases that close and open at this edge
@@ -191,6 +197,42 @@ foreach edge 4 5 6 7 8 9 10 11
     let skew_ns = vecmax(skews)*1e9
   end
 
+  * first and last event after the clock source's edge, as the long runs place
+  * their breakpoint windows from it
+  let first_event = 1
+  let last_event = 0
+  foreach net clk p1 p1b p1d p1db p2 p2b p2d p2db latch $select $select_b
+    let edge_time = -1
+    meas tran edge_time when v($net)=$&half cross=1 from=$&start to=$&stop > /dev/null
+    if edge_time < start
+      echo "no $net edge after the clock edge at $&start s"
+      let edge_time = stop
+    end
+    if edge_time < first_event
+      let first_event = edge_time
+    end
+    if edge_time > last_event
+      let last_event = edge_time
+    end
+  end
+  let first_event = (first_event - start)*1e9
+  let last_event = (last_event - start)*1e9
+  if parity = 0
+    if first_event < fall_first_ns
+      let fall_first_ns = first_event
+    end
+    if last_event > fall_last_ns
+      let fall_last_ns = last_event
+    end
+  else
+    if first_event < rise_first_ns
+      let rise_first_ns = first_event
+    end
+    if last_event > rise_last_ns
+      let rise_last_ns = last_event
+    end
+  end
+
   * latch clock against the phases around it
   if $on = 1
     meas tran latch_rise when v(latch)=$&half rise=1 from=$&start to=$&stop > /dev/null
@@ -250,6 +292,10 @@ echo "complement_skew_ns = $&skew_ns"
 echo "latch_lead_ns = $&latch_lead_ns"
 echo "latch_after_p2d_ns = $&latch_after_p2d_ns"
 echo "select_glitches = $&select_glitches"
+echo "rise_first_ns = $&rise_first_ns"
+echo "rise_last_ns = $&rise_last_ns"
+echo "fall_first_ns = $&fall_first_ns"
+echo "fall_last_ns = $&fall_last_ns"
 echo "reset_delay_ns = $&reset_delay_ns"
 echo "reset_skew_ns = $&reset_skew_ns"
 echo "clock_current_ua = $&clock_current_ua"
