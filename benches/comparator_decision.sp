@@ -19,6 +19,10 @@ Rinn inn_source inn 1k
 Cinp inp 0 0.1p
 Cinn inn 0 0.1p
 
+* end of the rising edge's breakpoint window of the long runs, read back
+.include clock_windows.inc
+Vwindow window_end_value 0 {min(rise_window_end, rise_window_start + window_reach)}
+
 * blocks
 Xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd_clock 0 clock_generator
 Xcomparator inp inn latch rstb d db vdd_comparator 0 comparator
@@ -42,7 +46,7 @@ Crnb rnb 0 0.3p
 
 .control
 set num_threads=1
-save v(vdd_comparator) v(latch) v(d) v(db) i(Vcomparator_supply)
+save v(vdd_comparator) v(latch) v(d) v(db) i(Vcomparator_supply) v(window_end_value)
 tran 0.1n 11.2u 0 5n
 
 * thresholds
@@ -52,6 +56,8 @@ let decision_pos_ns = 0
 let decision_neg_ns = 0
 let wrong_decisions = 0
 let untimed_decisions = 0
+let latch_edge_ns = 0
+let latch_decision_ns = 0
 
 * check every latch edge, the sign alternating from positive
 foreach edge 1 3 5 7 9
@@ -59,6 +65,9 @@ foreach edge 1 3 5 7 9
   let stop = start + 0.5e-6
   let sign = 1 - 2*(($edge - 1)/2 - 2*floor(($edge - 1)/4))
   meas tran latch_rise when v(latch)=$&half rise=1 from=$&start to=$&stop > /dev/null
+  if (latch_rise - start)*1e9 > latch_edge_ns
+    let latch_edge_ns = (latch_rise - start)*1e9
+  end
 
   * decision valid from 150 ns after the edge to the next edge
   let early = latch_rise + 150e-9
@@ -86,11 +95,17 @@ foreach edge 1 3 5 7 9
       if delay > decision_pos_ns
         let decision_pos_ns = delay
       end
+      if (d_cross - start)*1e9 > latch_decision_ns
+        let latch_decision_ns = (d_cross - start)*1e9
+      end
     else
       meas tran d_cross when v(d)=$&half fall=1 from=$&latch_rise to=$&early > /dev/null
       let delay = (d_cross - latch_rise)*1e9
       if delay > decision_neg_ns
         let decision_neg_ns = delay
+      end
+      if (d_cross - start)*1e9 > latch_decision_ns
+        let latch_decision_ns = (d_cross - start)*1e9
       end
     end
   end
@@ -100,6 +115,10 @@ let decision_ns = decision_pos_ns
 if decision_neg_ns > decision_ns
   let decision_ns = decision_neg_ns
 end
+
+* latch edge plus decision, from the clock source's edge, against the window's end
+let window_end_ns = v(window_end_value)[0]*1e9
+let window_margin_ns = window_end_ns - latch_decision_ns
 
 * supply over four whole periods
 meas tran comparator_current avg i(Vcomparator_supply) from=1u to=9u > /dev/null
@@ -112,6 +131,10 @@ echo "decision_neg_ns = $&decision_neg_ns"
 echo "decision_ns = $&decision_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "untimed_decisions = $&untimed_decisions"
+echo "latch_edge_ns = $&latch_edge_ns"
+echo "latch_decision_ns = $&latch_decision_ns"
+echo "window_end_ns = $&window_end_ns"
+echo "window_margin_ns = $&window_margin_ns"
 echo "comparator_current_ua = $&comparator_current_ua"
 echo "comparator_power_uw = $&comparator_power_uw"
 .endc

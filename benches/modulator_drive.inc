@@ -28,19 +28,34 @@ rreset reset_drive reset 100
 
 * breakpoints across the clock events
 * The phases, the latch clock, the comparator and the reference selects move in the
-* first 30 ns after each clock edge, and the flat parts between take the maximum step.
-* Steps that ngspice chose there, up to 3 ns, froze the StrongARM at its balance point
-* or led to a NaN Newton iterate (design notes). The breakpoints hold the steps below
-* 1 ns across the clock input's ramp and the latch edge, which comes 13 to 25 ns after
-* the rising edge from fast_hot to slow_hot, and below 2 ns elsewhere in the window.
-* after both clock edges, 1 ns apart over the ramp and 2 ns apart to 28 ns
-vmark_ramp mark_ramp 0 pulse(0 1 {clock_start + 1n} 1n 1n 1n {period/2})
-vmark_early mark_early 0 pulse(0 1 {clock_start + 6n} 2n 2n 2n {period/2})
-vmark_middle mark_middle 0 pulse(0 1 {clock_start + 14n} 2n 2n 2n {period/2})
-vmark_late mark_late 0 pulse(0 1 {clock_start + 22n} 2n 2n 2n {period/2})
-* after the rising edge only, in between, so 1 ns apart from 11 to 26 ns
-vmark_latch mark_latch 0 pulse(0 1 {clock_start + 11n} 2n 2n 2n {period})
-vmark_decision mark_decision 0 pulse(0 1 {clock_start + 19n} 2n 2n 2n {period})
+* windows of clock_windows.inc after each clock edge, and the flat parts between take
+* the maximum step. Steps that ngspice chose there, up to 3 ns, froze the StrongARM at
+* its balance point or led to a NaN Newton iterate (design notes), so the breakpoints
+* hold every step in a window below 1 ns.
+.include clock_windows.inc
+
+* each source marks three 1 ns intervals, and a source past the window's end is
+* pulled back onto its last three
+.param rise_mark={clock_start + rise_window_start}
+.param rise_last={clock_start + rise_window_end - 3n}
+.param fall_mark={clock_start + period/2 + fall_window_start}
+.param fall_last={clock_start + period/2 + fall_window_end - 3n}
+vmark_rise0 mark_rise0 0 pulse(0 1 {min(rise_mark, rise_last)} 1n 1n 1n {period})
+vmark_rise1 mark_rise1 0 pulse(0 1 {min(rise_mark + 3n, rise_last)} 1n 1n 1n {period})
+vmark_rise2 mark_rise2 0 pulse(0 1 {min(rise_mark + 6n, rise_last)} 1n 1n 1n {period})
+vmark_rise3 mark_rise3 0 pulse(0 1 {min(rise_mark + 9n, rise_last)} 1n 1n 1n {period})
+vmark_rise4 mark_rise4 0 pulse(0 1 {min(rise_mark + 12n, rise_last)} 1n 1n 1n {period})
+vmark_rise5 mark_rise5 0 pulse(0 1 {min(rise_mark + 15n, rise_last)} 1n 1n 1n {period})
+vmark_rise6 mark_rise6 0 pulse(0 1 {min(rise_mark + 18n, rise_last)} 1n 1n 1n {period})
+vmark_rise7 mark_rise7 0 pulse(0 1 {min(rise_mark + 21n, rise_last)} 1n 1n 1n {period})
+vmark_fall0 mark_fall0 0 pulse(0 1 {min(fall_mark, fall_last)} 1n 1n 1n {period})
+vmark_fall1 mark_fall1 0 pulse(0 1 {min(fall_mark + 3n, fall_last)} 1n 1n 1n {period})
+vmark_fall2 mark_fall2 0 pulse(0 1 {min(fall_mark + 6n, fall_last)} 1n 1n 1n {period})
+vmark_fall3 mark_fall3 0 pulse(0 1 {min(fall_mark + 9n, fall_last)} 1n 1n 1n {period})
+vmark_fall4 mark_fall4 0 pulse(0 1 {min(fall_mark + 12n, fall_last)} 1n 1n 1n {period})
+vmark_fall5 mark_fall5 0 pulse(0 1 {min(fall_mark + 15n, fall_last)} 1n 1n 1n {period})
+vmark_fall6 mark_fall6 0 pulse(0 1 {min(fall_mark + 18n, fall_last)} 1n 1n 1n {period})
+vmark_fall7 mark_fall7 0 pulse(0 1 {min(fall_mark + 21n, fall_last)} 1n 1n 1n {period})
 
 * pad and probe load
 cdout dout 0 100f

@@ -1,0 +1,13 @@
+* Breakpoint windows of the long runs
+
+* window after each clock edge, from the start of the clock source's ramp
+* Both ends come from clock_timing at every corner and crossing: 2 ns before the
+* earliest event and 2 ns after the latest, the latch edge plus its decision
+* included. comparator_decision reads rise_window_end from here.
+.param rise_window_start=-1n
+.param rise_window_end=19n
+.param fall_window_start=-1n
+.param fall_window_end=20n
+
+* span that the eight sources of each window reach
+.param window_reach=24n
