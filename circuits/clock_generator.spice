@@ -24,22 +24,24 @@ XMPB y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps
 
 * inverter whose rising output goes through an rppd into a MIM capacitor
 * The rising edge is the time constant of the rppd and the capacitor, so it moves
-* only with the passives' corner (about 0.8 to 1.2 of nominal) and hardly with the
-* MOS corner or the supply. The falling edge is a plain gate delay, so nothing
-* switches a delay after the event that it follows.
-.subckt clock_generator_delay_rise a y vdd vss r_length=96u c_side=8.5u
-* PMOS on-resistance a few percent of the rppd
+* with the passives' corner (0.81 to 1.21 of nominal) and little with the MOS corner
+* or the supply. The falling edge is a gate delay, so nothing switches a delay
+* after the event that it follows.
+.subckt clock_generator_delay_rise a y vdd vss r_length=53u c_side=8.5u
+* PMOS on-resistance about a tenth of the rppd
 XMP top a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XR top y vss rppd w=0.5u l={r_length} b=0
-XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the fast edge starts the phase's falling edge
+XMN y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC y vss cap_cmim w={c_side} l={c_side}
 .ends clock_generator_delay_rise
 
 * the same with the falling output through the rppd
-.subckt clock_generator_delay_fall a y vdd vss r_length=96u c_side=8.5u
-XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt clock_generator_delay_fall a y vdd vss r_length=62u c_side=8.5u
+* the fast edge starts the delayed phase's rising edge
+XMP y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR y bottom vss rppd w=0.5u l={r_length} b=0
-* NMOS on-resistance a few percent of the rppd
+* NMOS on-resistance about a tenth of the rppd
 XMN bottom a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC y vss cap_cmim w={c_side} l={c_side}
 .ends clock_generator_delay_fall
@@ -47,9 +49,9 @@ XC y vss cap_cmim w={c_side} l={c_side}
 * phase driver with true and complement outputs
 * The complement is one stage shorter than the true output, so the pre-driver
 * is kept small and lightly loaded to hold the skew near one gate delay.
-.subckt clock_generator_driver a q qb s1 vdd vss
-* small first stage squares the slow edge of the delay element at little crossover current
-XI1 a s1 vdd vss clock_generator_inv wn=1u wp=2u l=0.13u
+.subckt clock_generator_driver a q qb s1 vdd vss wn=1u wp=2u
+* first stage squares the slow edge of the delay element, its threshold set by wn and wp
+XI1 a s1 vdd vss clock_generator_inv wn={wn} wp={wp} l=0.13u
 * pre-drivers, a fanout of about four into the output stage
 XI2 s1 s2 vdd vss clock_generator_inv wn=0.8u wp=1.6u l=0.13u
 XI3 s2 s3 vdd vss clock_generator_inv wn=0.8u wp=1.6u l=0.13u
@@ -69,25 +71,31 @@ XIC1 clk clkb vdd vss clock_generator_inv wn=0.5u wp=1u l=0.13u
 * each side waits for the delayed phase of the other side to fall
 * The clock pin drives one side directly, so the phase 1 request comes one gate
 * after the pin and the phase 2 request two.
-XNA clk p2db na_b vdd vss clock_generator_nand wn=1u wp=1u
-XNB clkb p1db nb_b vdd vss clock_generator_nand wn=1u wp=1u
+XNA clk p2db na_b vdd vss clock_generator_nand wn=2u wp=2u
+XNB clkb p1db nb_b vdd vss clock_generator_nand wn=2u wp=2u
 XCW1 na_b vss cparasitic c=2f
 XCW2 nb_b vss cparasitic c=2f
 
 * advanced phases, rising one delay after the request and falling with it
-* The delay is the non-overlap gap.
-XD1A na_b a1 vdd vss clock_generator_delay_rise r_length=86u c_side=8.5u
-XD1B nb_b a2 vdd vss clock_generator_delay_rise r_length=86u c_side=8.5u
-XP1 a1 p1 p1b p1_early vdd vss clock_generator_driver
-XP2 a2 p2 p2b p2_early vdd vss clock_generator_driver
+* The delay is the non-overlap gap. Phase 2's is shorter, because the gap before
+* phase 1 also waits for the reference selects to turn off.
+* The first driver stage has a wide PMOS, so its threshold sits near vdd less the
+* PMOS threshold. It then switches earlier on the rising delay node at a low supply
+* and at slow or cold devices, which offsets the slower gates around the delay.
+XD1A na_b a1 vdd vss clock_generator_delay_rise r_length=53u c_side=8.5u
+XD1B nb_b a2 vdd vss clock_generator_delay_rise r_length=48u c_side=8.5u
+XP1 a1 p1 p1b p1_early vdd vss clock_generator_driver wn=1u wp=10u
+XP2 a2 p2 p2b p2_early vdd vss clock_generator_driver wn=1u wp=10u
 
 * delayed phases, rising with the advanced phase and falling one delay after it
 * The delay is the advance. Each is taken from the first stage of the advanced
 * phase's driver, so the delayed phase rises about a gate delay after it.
-XD2A p1_early a1d vdd vss clock_generator_delay_fall r_length=96u c_side=8.5u
-XD2B p2_early a2d vdd vss clock_generator_delay_fall r_length=96u c_side=8.5u
-XP1D a1d p1d p1db p1d_early vdd vss clock_generator_driver
-XP2D a2d p2d p2db p2d_early vdd vss clock_generator_driver
+* The first driver stage has a wide NMOS, the mirror of the advanced phases' one,
+* for the falling delay node.
+XD2A p1_early a1d vdd vss clock_generator_delay_fall r_length=62u c_side=8.5u
+XD2B p2_early a2d vdd vss clock_generator_delay_fall r_length=62u c_side=8.5u
+XP1D a1d p1d p1db p1d_early vdd vss clock_generator_driver wn=5u wp=2u
+XP2D a2d p2d p2db p2d_early vdd vss clock_generator_driver wn=5u wp=2u
 
 * comparator clock
 * taken ahead of the non-overlap delay, so it rises well before p1
