@@ -18,7 +18,7 @@ Rdb db_source db 100
 
 * blocks
 Xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd_clock 0 clock_generator
-Xselect d db p2d rp rpb rn rnb vdd_select 0 reference_select
+Xselect d db p2d p2db rp rpb rn rnb vdd_select 0 reference_select
 
 * switch gates of both integrators
 Cp1 p1 0 0.5p

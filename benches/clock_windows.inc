@@ -5,9 +5,9 @@
 * earliest event and 2 ns after the latest, the latch edge plus its decision
 * included. comparator_decision reads rise_window_end from here.
 .param rise_window_start=-1n
-.param rise_window_end=16n
+.param rise_window_end=15n
 .param fall_window_start=-1n
-.param fall_window_end=16n
+.param fall_window_end=15n
 
 * span that the eight sources of each window reach
 .param window_reach=24n

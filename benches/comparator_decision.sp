@@ -26,7 +26,7 @@ Vwindow window_end_value 0 {min(rise_window_end, rise_window_start + window_reac
 * blocks
 Xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd_clock 0 clock_generator
 Xcomparator inp inn latch rstb d db vdd_comparator 0 comparator
-Xselect d db p2d rp rpb rn rnb vdd_select 0 reference_select
+Xselect d db p2d p2db rp rpb rn rnb vdd_select 0 reference_select
 
 * loads of the integrators and the pad
 Cp1 p1 0 0.5p

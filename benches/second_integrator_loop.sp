@@ -36,7 +36,7 @@ rdb db_drive db 100
 * blocks as the modulator wires them, with the loops broken between ota_p and out_p
 xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
 xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
-xselect d db p2d rp rpb rn rnb vdd 0 reference_select
+xselect d db p2d p2db rp rpb rn rnb vdd 0 reference_select
 xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
 xsecond x1p x1n vrefp vrefn ota_p ota_n out_p out_n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb

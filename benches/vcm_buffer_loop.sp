@@ -31,7 +31,7 @@ xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rp
 xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
 xcomparator x2p x2n latch rstb dout doutb vdd 0 comparator
-xselect dout doutb p2d rp rpb rn rnb vdd 0 reference_select
+xselect dout doutb p2d p2db rp rpb rn rnb vdd 0 reference_select
 cdout dout 0 100f
 
 * wire loads of the modulator top level

@@ -18,7 +18,7 @@ xsecond x1p x1n vrefp vrefn x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp r
 
 * quantizer and feedback selection
 xcomparator x2p x2n latch rstb dout doutb vdd vss comparator
-xselect dout doutb p2d rp rpb rn rnb vdd vss reference_select
+xselect dout doutb p2d p2db rp rpb rn rnb vdd vss reference_select
 
 * wire loads between the blocks
 * phase nets run past both integrators, about 1 mm of minimum-width metal each

@@ -16,24 +16,19 @@ XMPA mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} 
 XMPB y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends reference_select_nor
 
-.subckt reference_select d db p2d rp rpb rn rnb vdd vss
-
-* local complement of p2d
-* only two gate inputs ride on it, so its edge is much faster than the outputs
-XMN p2dn p2d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP p2dn p2d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCW1 p2dn vss cparasitic c=2f
+.subckt reference_select d db p2d p2db rp rpb rn rnb vdd vss
 
 * complements of the selects, one gate from p2d
 * the parallel PMOS turn the PMOS switches off inside the gap before phase 1
-* series NMOS 3u each turn the switches on, the last event after a falling clock edge
-XGPB d p2d rpb vdd vss reference_select_nand wn=3u wp=6u
-XGNB db p2d rnb vdd vss reference_select_nand wn=3u wp=6u
+* series NMOS 8u each turn the switches on, the last event after a falling clock edge
+XGPB d p2d rpb vdd vss reference_select_nand wn=8u wp=12u
+XGNB db p2d rnb vdd vss reference_select_nand wn=8u wp=12u
 
-* selects, one gate from the local complement
+* selects, one gate from the clock generator's complement of p2d, which switches
+* a gate ahead of p2d
 * the parallel NMOS turn the NMOS switches off inside the gap before phase 1
-* series PMOS 8u each turn the switches on, the last event after a falling clock edge
-XGP db p2dn rp vdd vss reference_select_nor wn=3u wp=8u
-XGN d p2dn rn vdd vss reference_select_nor wn=3u wp=8u
+* series PMOS 16u each turn the switches on, the last event after a falling clock edge
+XGP db p2db rp vdd vss reference_select_nor wn=6u wp=16u
+XGN d p2db rn vdd vss reference_select_nor wn=6u wp=16u
 
 .ends reference_select
