@@ -163,7 +163,13 @@ Clock generator and comparator
 Clock generator operating point
    While gmin stepping still held the inverted clock low, the NOR pair acted
    as a latch and the operating point failed at slow_cold with every node at
-   NaN. A ``.nodeset`` of the phase 2 state inside the block fixed it.
+   NaN. A ``.nodeset`` of the phase 2 state inside the block fixed it. The
+   NAND pair that replaced the NOR pair (note below) is a latch in the same
+   way. With the hint removed, ``clock_timing`` at slow_cold failed gmin and
+   source stepping and fell back to a transient operating point, and
+   ``comparator_decision`` at slow_cold stopped in its transient operating
+   point with 'timestep too small' (``signoff sim`` of each, schematic). The
+   hint stays, now on the NAND outputs and the delayed complements.
 
 Comparator kept its decision
    The NAND SR latch loaded the two StrongARM outputs differently depending
@@ -198,6 +204,130 @@ Delay elements threw their outputs past the rails
    gates, so a fast input edge threw the output 135 mV past the supply. Each
    delay stage now loads a 20 fF MIM capacitor, and L went from 2.5 um to
    2 um to keep the delay (6.2 ns an element at typical, ``clock_timing``).
+   These elements were later replaced by rppd and MIM delays (next note).
+
+Clock events spread over 30 ns
+   The long runs need 1 ns breakpoints over every event after a clock edge
+   at every corner, so the cost of a period follows the span of those
+   events. With four long-channel delay elements in series after each edge
+   the last event came 28 to 30 ns after the edge at slow_cold, and the
+   elements were 1.75 times slower at slow_hot than at fast_hot
+   (``clock_timing``, gap 6.19 to 10.75 ns). The generator was rebuilt so
+   that each edge holds two delays in series, and so that those delays move
+   little over the corners.
+
+   * The advanced phase falls a few gates after the clock edge and rises one
+     delay after the request of the NAND pair. The delayed phase rises one
+     gate after the advanced one and falls one delay after it. Only the
+     delayed phase feeds the pair, so the gap follows the delayed phase's
+     falling edge.
+   * Each delay is one inverter with an rppd of 0.5 um width in series with
+     the transistor that makes the slow edge, into a MIM capacitor of 8.5 um
+     by 8.5 um. The rppd is 50.5 um long for the gap before phase 1, 47 um
+     for the gap before phase 2 (which has no reference select in it) and
+     56 um for the advance. The other edge passes at once, so no internal
+     node switches a delay after the event that it follows. The time
+     constant moves only with the passives' corner, 0.81 to 1.21 of
+     nominal.
+   * The gates around each delay are about three times slower at slow_cold
+     than at fast_hot. The stage that receives each slow delay node is
+     skewed to offset them (an inverter of 1 um by 10 um after a rising
+     node, a NOR with 8 um NMOS and 4 um series PMOS after a falling one),
+     so that it switches earlier at a low supply and at slow or cold
+     devices.
+   * The delayed phase's driver starts with that NOR, whose other input is
+     the advanced phase's second driver stage, so the delayed phase rises a
+     gate after the advanced one.
+   * The NAND pair takes the clock pin directly on the phase 1 side, which
+     removes two gates from the start of each edge.
+   * The reference select takes p2db from the clock generator in place of
+     its own inverter of p2d, and its devices were widened (NOR PMOS 16 um
+     and NMOS 6 um, NAND NMOS 8 um and PMOS 12 um). Its turn-on is the last
+     event after a falling clock edge, and its turn-off lies inside the gap
+     before phase 1.
+   * The phase drivers' pre-drivers are 1.2 um by 2.4 um and their output
+     stages 4.5 um by 9 um, and the clock input inverter 1 um by 2 um.
+
+   A first cut formed each phase as the AND or OR of a signal and its
+   delayed copy. The copy then switched one delay after the phase edge with
+   no effect on any output, which would have needed breakpoints of its own,
+   so the slow edge was moved into the delay element. In another cut the
+   first stage of the advanced phase's driver was named as a port but not
+   wired inside the driver, so the delay nodes of the delayed phases
+   floated at 0.52 V and ``clock_timing`` found no delayed edge. Wider
+   phase drivers alone (output stages of 6 um by 12 um) did not shorten
+   the events before the receiving stages were skewed (the last event after
+   a falling edge at slow_cold moved from 18.03 to 18.22 ns).
+
+   The table gives ``clock_timing`` at the corners and crossings, schematic.
+   Event times are from the start of the clock source's ramp, and the clock
+   pin crosses half the supply 1.0 ns after it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gap, smallest and largest (ns)
+        - Advance (ns)
+        - Select margin (ns)
+        - Latch lead (ns)
+        - Last event after rising edge (ns)
+        - Last event after falling edge (ns)
+      * - typical
+        - 3.93, 3.96
+        - 3.95
+        - 3.97
+        - 3.89
+        - 10.05
+        - 10.03
+      * - slow_cold
+        - 5.12, 5.18
+        - 4.81
+        - 5.17
+        - 4.99
+        - 12.85
+        - 12.92
+      * - slow_hot
+        - 5.02, 5.08
+        - 4.91
+        - 5.06
+        - 4.92
+        - 12.74
+        - 12.80
+      * - fast_hot
+        - 3.50, 3.56
+        - 3.66
+        - 3.56
+        - 3.56
+        - 9.08
+        - 8.95
+      * - fast_hot_low
+        - 3.69, 3.69
+        - 3.60
+        - 3.69
+        - 3.65
+        - 9.41
+        - 9.35
+      * - slow_cold_bcs
+        - 3.90, 4.04
+        - 3.55
+        - 3.96
+        - 3.78
+        - 10.35
+        - 10.49
+      * - fast_hot_wcs
+        - 4.76, 4.91
+        - 5.11
+        - 4.90
+        - 4.92
+        - 11.90
+        - 11.68
+
+   The gap and the advance keep at least 0.5 ns above their 3 ns minimums
+   for mismatch and layout. The remaining spread is mostly the passives'
+   corner. The clock generator takes 4.26 uW and the reference select
+   0.50 uW at typical, against 3.55 uW and 0.46 uW before, which puts the
+   modulator near the 80 uW stretch.
 
 Whole modulator
 ---------------
@@ -276,9 +406,10 @@ The comparator froze at its balance point
    latch clock rose 21 ns after the rising clock edge, which is where the
    runs of CI stopped (17 to 23 ns).
 
-   The long runs now place breakpoints 1 ns apart from 11 to 26 ns after
-   every rising clock edge, which covers the latch edge from fast_hot
+   The long runs then placed breakpoints 1 ns apart from 11 to 26 ns after
+   every rising clock edge, which covered the latch edge from fast_hot
    (about 14 ns) to slow_hot (about 24 ns) and the regeneration after it.
+   The windows that replaced them are in the note on breakpoint windows.
    The ``modulator`` bench counts the decisions that disagree with the sign
    of x2 at the latch edge where |x2| exceeds 20 mV (``wrong_decisions``).
    Ten-cycle runs without these breakpoints gave 2 wrong decisions in 9 at
@@ -302,7 +433,7 @@ Long runs stopped at the clock input's ramp
    rise. Breakpoints 1 ns apart over the first 32 ns after both edges ran
    slow_cold xin = -0.5 and 0, and typical xin = 0.5, through, at 355 to
    363 points and 1280 to 1315 iterations a period, which is more than the
-   ``points_per_period`` row allows. The long runs take breakpoints 1 ns
+   ``points_per_period`` row allows. The long runs took breakpoints 1 ns
    apart over the ramp (1 to 4 ns after both edges) and from 11 to 26 ns
    after the rising edge, and 2 ns apart elsewhere up to 28 ns, which gave
    250.7 points and 1013 iterations a period at slow_cold
@@ -322,6 +453,16 @@ The comparator decided a zero input in reset
    p2d and decision edges. Slower phase drivers (1u/2u output stages) and
    slower decision buffers did not change the Newton iterations of a short
    run, so the drivers keep their sizes.
+
+   The rebuilt reference select still does it. In ``comparator_decision`` at
+   slow_cold, which runs the clock generator, the comparator and the
+   reference select together with a decision that changes every period, the
+   NAND stack nodes reach -0.17 V and the NOR stack nodes 1.28 V with a
+   1.08 V supply, against -0.17 V and 1.31 V with the gates before the
+   change (the same bench on the old circuits, stack nodes measured in a
+   copy of its deck). When the outer device of a stack is off, its node is
+   driven only by coupling from the inner gate's edge. The excursion stays
+   below a junction's forward bias, so the gates are left as they are.
 
 Shunt capacitance on every node
    ``cshunt=1e-14`` put 10 fF on every node, the latch and delay nodes
@@ -358,9 +499,45 @@ Options of the long runs
       * - maximum step 100 ns
         - the phases are flat between the clock events, and the clock source
           and the breakpoints force short steps at every edge
-      * - breakpoints in the first 28 ns after each clock edge
-        - resolve the latch edge, the regeneration and the clock input's
-          ramp (notes above)
+      * - breakpoints 1 ns apart in a window after each clock edge
+        - resolve the clock input's ramp, the phases, the latch edge, the
+          regeneration and the reference selects (notes above and below)
+
+Breakpoint windows
+   ``benches/clock_windows.inc`` holds the windows, and both long runs
+   include it through ``benches/modulator_drive.inc``. Each window runs
+   1 ns apart from 2 ns before the earliest event to 2 ns after the latest,
+   over every corner and crossing of the table above, and the latch edge
+   plus its decision must lie inside the window after the rising edge. The
+   clock pin itself is the earliest event (1.0 ns after the start of the
+   ramp), so both windows start 1 ns before the ramp. The latest event
+   after a rising edge is the delayed phase 1 (12.85 ns at slow_cold), and
+   after a falling edge the reference select turning on (12.92 ns at
+   slow_cold), so both windows end 15 ns after the ramp starts. The latch
+   edge plus its decision comes at most 10.23 ns after the ramp starts
+   (slow_hot, ``comparator_decision``). Eight pulse sources mark each
+   window, three intervals each, and a source past the window's end is
+   pulled back onto its last three intervals, so a window can reach 24 ns
+   (``window_reach``).
+
+   The ``decision_window`` row holds the latch edge plus its decision at
+   least 2 ns inside the window after the rising edge.
+   ``comparator_decision`` runs the clock generator and the comparator
+   together, times the decision from the clock source's edge, and reads the
+   window's end from the same include, so a change of the clock or of the
+   window that moves the decision out of the window fails that row.
+
+   A window of 1 ns intervals costs about 5.4 points an interval, not 4,
+   because each interval ends in a short remainder step and ngspice starts
+   the next one at a tenth of it. Intervals in which a phase or the latch
+   switches take 6 to 9 points. A ``wrdata`` of the ``modulator_points``
+   run at slow_cold gave 173 points a period inside the two windows of
+   16 intervals and 43 outside them, most of those in the climb from
+   0.05 ns to the 100 ns maximum step after each window. That run gave
+   216.3 points and 869.8 iterations a period, first integrator extracted,
+   against 246.9 and 1027 with the old generator and its 28 ns of mixed
+   1 ns and 2 ns marks (records of attempts, "Points per period",
+   attempts 1 to 3).
 
 Time points and CPU time of the long run
    The final ``signoff sim signoff/modulator.toml modulator -j 4`` run of
@@ -443,6 +620,51 @@ Long runs on the extracted first integrator
    minutes of transient analysis each, 183 CPU-minutes for the twelve.
    x1 reached 0.40 to 0.48 V differential and 0.21 to 0.25 V per side,
    inside the steps of ``dc_gain_swing_db`` (0.55 to 0.65 V).
+
+Long runs with the rebuilt clock generator
+   Three 200-cycle runs of the ``modulator`` bench at xin = 0 (``signoff
+   sim`` of commit 67dbe89, first integrator extracted, other blocks
+   schematic, one thread each, three at once) went through with the
+   15 ns windows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Points a period
+        - Iterations a period
+        - CPU minutes
+        - x1_peak_v
+        - x1_side_peak_v
+        - wrong_decisions
+        - density_error
+      * - slow_cold
+        - 221.1
+        - 895.4
+        - 11.2
+        - 0.378
+        - 0.198
+        - 0
+        - 0
+      * - slow_hot
+        - 218.0
+        - 896.6
+        - 11.3
+        - 0.418
+        - 0.215
+        - 0
+        - 0
+      * - fast_hot
+        - 212.2
+        - 822.5
+        - 10.4
+        - 0.426
+        - 0.224
+        - 0
+        - 0
+
+   CPU time is ngspice's transient analysis time, 3.7 ms an iteration on
+   this machine.
 
 First integrator layout
 -----------------------

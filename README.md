@@ -21,7 +21,7 @@ The first integrator is drawn (`layout/first_integrator.py`, picture by `make pi
 
 The first integrator is drawn, and every bench that holds it simulates its extracted layout. The other blocks of the modulator are first cuts on transistors, simulated as schematics with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, and its density meets 0.02 everywhere. The error model meets the 84 dB `sndr` row at every corner (85.38 dB at fast_hot), but not the 90 dB stretch. The decimator matches the model's bit for bit, passes its reset test, and closes the stock flow at slow and fast corners with no routing violation. The datasheet is `doc/datasheet.md`.
 
-Two rows stay open in `signoff/pending`, so the modulator's sign-off ends in SIGNOFF OPEN. `iterations_per_period` is out of reach: a long run takes about 1000 Newton iterations a period against 450, and five recorded attempts show why (`doc/attempts/`). `model_agreement` is met at all twelve points in its own run (`make agreement`, `doc/agreement.rst`), but that bench runs outside CI because of its CPU time. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
+Three rows stay open in `signoff/pending`, so the modulator's sign-off ends in SIGNOFF OPEN. `iterations_per_period` is out of reach: a long run takes about 870 Newton iterations a period against 450, and six recorded attempts show why (`doc/attempts/`). `points_per_period` takes 216 points a period against 200, after the clock generator was rebuilt so that every event after a clock edge ends within 13 ns of it, and three recorded attempts say what is left. `model_agreement` is met at all twelve points in its own run (`make agreement`, `doc/agreement.rst`), but that bench runs outside CI because of its CPU time. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
 
 ## Results
 
