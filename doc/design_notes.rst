@@ -259,9 +259,10 @@ Clock events spread over 30 ns
    the events before the receiving stages were skewed (the last event after
    a falling edge at slow_cold moved from 18.03 to 18.22 ns).
 
-   The table gives ``clock_timing`` at the corners and crossings, schematic.
-   Event times are from the start of the clock source's ramp, and the clock
-   pin crosses half the supply 1.0 ns after it.
+   The table gives ``clock_timing`` on the circuits of commit 67dbe89,
+   schematic, at the corners from ``signoff sim`` and at the crossings from
+   ``make crossings``. Event times are from the start of the clock source's
+   ramp, and the clock pin crosses half the supply 1.0 ns after it.
 
    .. list-table::
       :header-rows: 1
