@@ -327,8 +327,16 @@ Clock events spread over 30 ns
    The gap and the advance keep at least 0.5 ns above their 3 ns minimums
    for mismatch and layout. The remaining spread is mostly the passives'
    corner. The clock generator takes 4.26 uW and the reference select
-   0.50 uW at typical, against 3.55 uW and 0.46 uW before, which puts the
-   modulator near the 80 uW stretch.
+   0.50 uW at typical in ``clock_timing``, against 3.55 uW and 0.46 uW
+   before. A 20-cycle run of the ``modulator`` bench at typical, xin = 0
+   (``--at cycles=20``), gave 80.57 uW, against 79.53 uW for the circuits
+   before the change in the same run, so the 80 uW ``power_stretch`` is
+   now missed by about 0.6 uW. Most of the rise is the four MIM delay
+   nodes (0.43 pF switched each period against 0.16 pF before), the wider
+   phase drivers and the crossover current of the skewed stages on the
+   slow delay ramps. Halving the skewed stages saved only 0.24 uW in
+   ``clock_timing`` and shortened the smallest advance to 3.22 ns, so they
+   keep their sizes.
 
 Whole modulator
 ---------------
