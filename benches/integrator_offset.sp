@@ -31,7 +31,7 @@ rdb db_drive db 100
 * branch that samples x1 is simulated, which takes out about a quarter of the equations.
 xclock clk reset p1 p1b p1d p1db p2 p2b p2d p2db latch rst rstb vdd 0 clock_generator
 xbias ibias vcm vcmi bias_n1 bias_p1 bias_cm1 bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vdd 0 bias
-xselect d db p2d rp rpb rn rnb vdd 0 reference_select
+xselect d db p2d p2db rp rpb rn rnb vdd 0 reference_select
 xfirst inp inn vrefp vrefn x1p x1n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n1 bias_p1 bias_cm1 cascode_n cascode_p vcm vcmi vdd 0 first_integrator
 xsecond x1p x1n vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb vcm vcmi vdd 0

@@ -43,7 +43,7 @@ xfirst inp inn vrefp vrefn ota1_p ota1_n x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db
 xsecond x1p x1n vrefp vrefn ota2_p ota2_n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb
 + bias_n2 bias_p2 bias_cm2 cascode_n cascode_p vcm vcmi vdd 0 second_integrator
 xcomparator x2p x2n latch rstb dq dqb vdd 0 comparator
-xselect d db p2d rp rpb rn rnb vdd 0 reference_select
+xselect d db p2d p2db rp rpb rn rnb vdd 0 reference_select
 
 * wire loads of the modulator top level
 XCWP1 p1 0 cparasitic c=100f
