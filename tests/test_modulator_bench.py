@@ -37,7 +37,8 @@ def test_deck_is_the_long_run_with_the_header_and_input():
 
     # the modulator, its drive and the shared decision count are read in
     assert ".subckt modulator" in deck
-    assert "vmark_ramp" in deck
+    assert "vmark_rise0" in deck
+    assert ".param rise_window_end=" in deck
     assert "let wrong_decisions = 0" in deck
     assert re.search(r"^print count density density_error$", deck, re.M)
 
