@@ -66,16 +66,21 @@ XMCP cascode_p cascode_p pr vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps
 XRCP vdd pr vss rppd w=0.5u l=350u b=0
 
 * common-mode dividers
-* VCMI from four 200 kOhm units, 1.5 uA at 1.2 V
-XRD1 vdd nd1 vss rppd w=0.5u l=388u b=0
-XRD2 nd1 nd2 vss rppd w=0.5u l=388u b=0
-XRD3 nd2 vcmi vss rppd w=0.5u l=388u b=0
-XRD4 vcmi vss vss rppd w=0.5u l=388u b=0
-* VCM tap from a divider of its own, two 800 kOhm units
+* VCMI from four 300 kOhm units, 1.0 uA at 1.2 V
+XRD1 vdd nd1 vss rppd w=0.5u l=582u b=0
+XRD2 nd1 nd2 vss rppd w=0.5u l=582u b=0
+XRD3 nd2 vcmi vss rppd w=0.5u l=582u b=0
+XRD4 vcmi vss vss rppd w=0.5u l=582u b=0
+* VCM tap from a divider of its own, three 800 kOhm units a side, 0.25 uA at 1.2 V
 * Tapped from the VCMI divider, the tap followed VCMI, and in reset VCMI follows VCM through
-* the integrators' Ci, which closed a positive loop around the buffer.
-XRT1 vdd vcm_tap vss rppd w=0.5u l=1552u b=0
-XRT2 vcm_tap vss vss rppd w=0.5u l=1552u b=0
+* the integrators' Ci, which closed a positive loop around the buffer. The tap drives one
+* gate alone, so its current is kept small: 1.2 MOhm into XCT settles in about 1.2 us.
+XRT1 vdd nt1 vss rppd w=0.5u l=1552u b=0
+XRT2 nt1 nt2 vss rppd w=0.5u l=1552u b=0
+XRT3 nt2 vcm_tap vss rppd w=0.5u l=1552u b=0
+XRT4 vcm_tap nt3 vss rppd w=0.5u l=1552u b=0
+XRT5 nt3 nt4 vss rppd w=0.5u l=1552u b=0
+XRT6 nt4 vss vss rppd w=0.5u l=1552u b=0
 
 * VCM buffer
 * The reset switches of both integrators tie every OTA output to VCM, and the OTA common-mode

@@ -390,14 +390,52 @@ Clock events spread over 30 ns
    corner. The clock generator takes 4.26 uW and the reference select
    0.50 uW at typical in ``clock_timing``, against 3.55 uW and 0.46 uW
    before. A 20-cycle run of the ``modulator`` bench at typical, xin = 0
-   (``--at cycles=20``), gave 80.57 uW, against 79.53 uW for the circuits
-   before the change in the same run, so the 80 uW ``power_stretch`` is
-   now missed by about 0.6 uW. Most of the rise is the four MIM delay
-   nodes (0.43 pF switched each period against 0.16 pF before), the wider
-   phase drivers and the crossover current of the skewed stages on the
-   slow delay ramps. Halving the skewed stages saved only 0.24 uW in
-   ``clock_timing`` and shortened the smallest advance to 3.22 ns, so they
-   keep their sizes.
+   (its ``CYCLES`` and ``COUNTED`` set to 20 in a copy), gave 80.57 uW,
+   against 79.53 uW for the circuits before the change, so the 80 uW
+   ``power_stretch`` would have been missed by about 0.6 uW. Most of the
+   rise is the four MIM delay nodes, the wider phase drivers and the
+   crossover current of the skewed stages on the slow delay ramps. The
+   next note gives how the power came back under 80 uW.
+
+Power back under the 80 uW stretch
+   The clock generator's share could not be cut without moving its edges.
+   With the skewed first stages of all four drivers halved and the delay
+   MIMs halved (rppd retuned to 92, 86 and 101 um), ``clock_timing`` at
+   typical gave 3.89 uW against 4.26 uW, with every timing row met at the
+   corners and crossings. But a 20-cycle ``modulator`` run at typical,
+   xin = 0, then decided 4 of 15 counted cycles wrong, and 3 of 15 with
+   the first stages halved alone, each at x2 = +-29 mV. In the second of
+   these, with the long runs' step control (trapezoidal, ``reltol=1e-3``,
+   ``trtol=30``), the latch clock crossed half supply 0.05 ns before p2d
+   fell, and the StrongARM resolved against its input while p2d and the
+   reference select fell. Its first three cycles with Gear and
+   ``reltol=1e-4`` put the latch edge 0.13 ns after p2d's fall and decided
+   every cycle right, so the error is the long runs' integration rather
+   than the circuit; it still counts in ``wrong_decisions``, so the clock
+   generator keeps its sizes. Halving
+   the MIMs alone saved 0.09 uW in ``clock_timing``, less than the spread
+   of the 20-cycle figure from one bitstream to another (80.08 uW against
+   79.95 uW), and is not taken.
+
+   The power came from the bias instead, from two dividers whose currents
+   only set voltages. The VCM tap, which drives one gate, now has three
+   800 kOhm units a side (0.25 uA at 1.2 V, against 0.75 uA), and VCMI has
+   four 300 kOhm units (1.0 uA, against 1.5 uA); both ratios are unchanged.
+   The 20-cycle run at typical, xin = 0, gave 79.95 uW with the tap alone
+   and 79.35 uW with both, against 80.57 uW. ``startup`` stayed at most
+   10.5 mV (fast_hot), and every other short bench and ``model`` met its
+   rows at the four corners (``signoff sim`` of the changed circuits). The
+   ``power`` and ``power_stretch`` figures of the 200-cycle runs are in
+   the README.
+
+   ``clock_timing`` loads the latch clock with 0.1 pF and p2d with 0.5 pF,
+   so it puts the latch edge 0.35 ns after p2d's fall at typical. In the
+   modulator the latch clock carries the comparator alone, and the
+   20-cycle run of the kept sizes at typical put the latch edge 0.03 to
+   0.05 ns before p2d's fall in its first three cycles, with every
+   decision right. No row bounds the latch edge against p2d; the
+   ``wrong_decisions`` row of the long runs is what sees a decision that
+   this order upsets.
 
 Whole modulator
 ---------------
