@@ -89,7 +89,9 @@ XSBB reference_p reference_n p1d p1db vdd vss transmission_gate
 * Use a looser truncation tolerance than the configuration's, which saves about a quarter of
 * the transient iterations across the release. With it and the cuts above, no sample of the
 * offset moved by more than 0.011 mV at any corner.
-.options method=gear reltol=1e-4 trtol=30
+* The operating point skips the direct attempt (noopiter), which failed in every run after
+* about 100 iterations, and starts with gmin stepping.
+.options method=gear reltol=1e-4 trtol=30 noopiter
 .tran 1n 0.8u 0 20n
 
 .control
