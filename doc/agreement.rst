@@ -91,54 +91,108 @@ Run one point while you work with::
 Cost and time-out
 -----------------
 
-A 200-cycle run takes about 1000 Newton iterations a period over 203.5
+A 200-cycle run takes 800 to 900 Newton iterations a period over 203.5
 periods, and its CPU time goes with the iterations, which do not depend on the
 machine. The bench's ``minutes`` is therefore set from the slowest measured
-run, scaled to 6.5 ms an iteration (the slowest machine seen) and doubled. The
-slowest run below, at slow_cold, took 211,426 iterations and 862 s of ngspice,
-and the model part took at most 54 s of CPU. Scaled, that is 24.6 minutes, so
-the bench may take 50. The model part adds less than a tenth to a run.
+run, scaled to 6.5 ms an iteration (the slowest machine seen) and doubled. It
+was set at 50 from a run at slow_cold (commit 5395dfc) that took 862 s of
+ngspice at 4.04 ms an iteration and 54 s in its model part. In the CI run
+below the slowest run, slow_cold at x = 0, took 979.7 s and 62.7 s at
+5.00 ms an iteration of ``modulator_points``, which is 22.6 minutes scaled,
+so the 50 minutes still hold twice it. The model part adds about a
+sixteenth to a run.
 
 Results
 -------
 
-The transistor runs below come from ``signoff sim`` of the bench at one
-corner and one input each, on the netlists and benches of commit 5395dfc, with
-the extracted first integrator and the other blocks as schematics with
-estimated wire loads. Both ran on one thread of a machine whose Newton
-iteration cost about 4 ms.
+The runs below are the twelve of the CI run of commit f2829b7 (``.ci/run``
+on a clean clone, 8 cores, 2026-12-24), with the extracted first integrator
+and the other blocks as schematics with estimated wire loads, eight at a time
+on one thread each. Every row that reads the bench was met at every point:
+``density_error`` at most 0.00625, ``model_agreement`` at most 0.00625 and
+no wrong decision.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, x
-     - ``density_error``
      - Transistors, model, ``density_difference``
      - ``power_uw``
      - Decided, wrong
      - Iterations a period, points a period
      - CPU of the transistor part, of the model part
+   * - typical, -0.5
+     - 0.25, 0.25, 0
+     - 79.09
+     - 141, 0
+     - 799.5, 209.5
+     - 14.7 min, 50 s
+   * - typical, 0
+     - 0.5, 0.5, 0
+     - 79.34
+     - 135, 0
+     - 805.5, 209.5
+     - 14.6 min, 53 s
    * - typical, +0.5
-     - 0.00625
      - 0.74375, 0.75, 0.00625
-     - 79.46
-     - 144, 0
-     - 1011, 256
-     - 13.6 min, 54 s
+     - 79.18
+     - 138, 0
+     - 799.0, 209.7
+     - 14.3 min, 54 s
+   * - slow_cold, -0.5
+     - 0.25625, 0.25, 0.00625
+     - 68.19
+     - 137, 0
+     - 885.2, 220.1
+     - 15.8 min, 54 s
+   * - slow_cold, 0
+     - 0.5, 0.5, 0
+     - 68.41
+     - 140, 0
+     - 894.8, 221.1
+     - 16.3 min, 63 s
    * - slow_cold, +0.5
-     - 0.00625
-     - 0.74375, 0.75625, 0.0125
-     - 68.73
-     - 143, 0
-     - 1039, 251
+     - 0.75, 0.75625, 0.00625
+     - 68.24
+     - 139, 0
+     - 883.1, 220.2
+     - 15.8 min, 56 s
+   * - slow_hot, -0.5
+     - 0.25, 0.24375, 0.00625
+     - 71.83
+     - 146, 0
+     - 887.7, 216.7
+     - 16.1 min, 52 s
+   * - slow_hot, 0
+     - 0.5, 0.5, 0
+     - 72.03
+     - 138, 0
+     - 898.0, 218.1
+     - 16.2 min, 57 s
+   * - slow_hot, +0.5
+     - 0.75625, 0.75625, 0
+     - 71.86
+     - 138, 0
+     - 888.6, 216.9
+     - 15.8 min, 43 s
+   * - fast_hot, -0.5
+     - 0.25, 0.25, 0
+     - 98.64
+     - 140, 0
+     - 816.2, 212.5
+     - 14.1 min, 52 s
+   * - fast_hot, 0
+     - 0.5, 0.5, 0
+     - 98.88
+     - 131, 0
+     - 822.1, 211.6
+     - 14.1 min, 53 s
+   * - fast_hot, +0.5
+     - 0.75, 0.75625, 0.00625
+     - 98.75
+     - 142, 0
+     - 814.3, 212.1
      - 14.4 min, 44 s
-
-Every row that reads the bench at these points was met. The slow_cold run
-ended without a report 7 s into its model part, after its transistor part had
-ended, and nothing in its logs gives a cause. Its transistor figures are those
-of its own log, and its model part was run again alone on the same header and
-cells at commit 59e0fc7, which changed only how the comparator deck reports
-its offsets.
 
 Earlier runs
 ------------

@@ -334,4 +334,5 @@ words, so it loses its top bit and the words leave the model, and
 applied, ``signoff sim signoff/modulator.toml decimator --out
 build/fault_comb`` missed the row with 16,973 differing words (logic), of
 which 16,781 come from the ``ones`` stream. The bench before the
-full-scale streams gave 156 in the CI run of commit ffdbcaf.
+full-scale streams gave 156 in the CI run of commit ffdbcaf, and the CI run
+of commit f2829b7 gave 16,973.

@@ -212,6 +212,19 @@ Offset bench spent its time outside the first integrator
         - not counted, 232 to 255
         - not measured
 
+Offset bench's operating point depends on its path
+   To cut the operating point's cost, ``integrator_offset`` was run with
+   source stepping in place of gmin stepping (``gminsteps=0``). At typical
+   it took about 130 iterations instead of 700 and gave the same offset,
+   but at slow_cold it took 1200 to 2200, and slow_cold sample 3 gave
+   -0.246 mV instead of -0.063 mV; with ``srcsteps=10`` the same sample
+   settled at -1349 mV. The clock is held high after the release, so
+   charge that the operating point leaves on a node that no switch then
+   refreshes stays in the figure; which node it is was not traced. The
+   bench keeps gmin stepping and only skips the direct
+   attempt (``noopiter``), which failed in every run; no sample moved by
+   more than 1.2e-6 mV (``doc/attempts/offset_time-1.rst``).
+
 Multitone crest factor
    Tones injected in phase had a crest factor of 7, and a 4 uA common-mode
    current tone clipped the 1 uA CMFB sinks. The fit residual then exceeded

@@ -234,3 +234,136 @@ other run was judged in the CI run of commit ffdbcaf.
      - README, the agreement bench (``make agreement``, run of commit
        a07c252 in ``doc/agreement.rst``), and ``model_agreement`` in
        ``signoff/pending``.
+
+Review of the built specification
+---------------------------------
+
+The built specification was read as a design review: ``.ci/run`` on a clean
+clone with an empty HOME on a machine whose Newton iteration costs 6.5 ms,
+the netlists of the clock generator, comparator, reference select and first
+integrator, the model, the step histogram of a 20-cycle run, a deck of the
+clock generator alone, and the model's SNDR over twelve seeds. A second
+reading of the plan and the project added cases 30 to 34. Unless an entry
+names another run, it was judged in the CI run of commit f2829b7 (``.ci/run``
+on a clean clone with an empty HOME, 8 cores, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - CI failed on a slower machine. At 6.5 ms a Newton iteration every
+       200-cycle run passed its 20-minute time-out (about 21 CPU-minutes a
+       run), and the verdict was SIGNOFF FAIL after 3009 s and 335
+       CPU-minutes.
+     - serious
+     - Every bench's time-out is twice its slowest measured run scaled to
+       6.5 ms an iteration, with the run and the scaling in a comment
+       beside it (``signoff/modulator.toml``, ``signoff/first_integrator.toml``).
+     - The time-outs, and the README's cost table of this CI run scaled
+       to 6.5 ms an iteration.
+   * - 24
+     - ``model_agreement`` ran outside CI, so no release could pass: twelve
+       more long runs would not fit.
+     - serious
+     - The ``modulator`` bench runs the model's DC loop after each long run
+       from the same reset, corner and input, and prints
+       ``density_difference``; the separate agreement bench is gone.
+     - ``model_agreement`` at all twelve points (``doc/agreement.rst``).
+   * - 25
+     - The ``sndr`` row is met only by its noise seed: twelve seeds gave
+       81.7 to 85.7 dB at fast_hot, and seed 1 the highest at every corner.
+     - serious
+     - Not fixed here. The SNDR from the mean noise power of 16 fixed-seed
+       records with the lowest beside it, and a chopped first integrator
+       against the 1/f noise that spreads it, are the next work.
+     - Nothing yet; the ``sndr`` row still reads one record.
+   * - 26
+     - The comparator carried ``.ic v(q)=0`` inside the IP, which a user's
+       simulation would inherit and silicon does not have.
+     - minor
+     - The SR latch's reset side takes ``rstb`` as a third NAND input, so
+       D is low from the start of reset, and the ``.ic`` is gone. The latch
+       clock stays held low in reset.
+     - ``comparator_decision`` and ``comparator_sign`` at every corner,
+       ``wrong_decisions`` in the long runs, and no ``.ic`` in ``circuits/``.
+   * - 27
+     - The decimator bench could not catch a register one bit short: its
+       stimulus never drove the output near full scale.
+     - minor
+     - Patterns at ±0.99 of full scale from the model, runs of ones and
+       zeros, and one run of ones that takes the first integrator past
+       2^23.
+     - ``decimator_match``; every register one bit short in turn failed it
+       (``doc/decimator.rst``). The planted logic fault stays the comb
+       delay.
+   * - 28
+     - The offset bench cost 40 CPU-minutes, 30 s a run for 80 runs.
+     - minor
+     - The second integrator is simulated by its input branch alone, and
+       the operating point skips its failing direct attempt. Scaled to
+       6.5 ms an iteration a run takes 9.4 s on average and 11.8 s at most,
+       against 10 s, because of its operating point's gmin stepping, the
+       release's events and the kit's libraries.
+     - ``offset`` at every corner; ``doc/attempts/offset_time-1.rst``
+       records the miss.
+   * - 29
+     - The error model's decks repeated the top level in Python strings, so
+       a changed pin or wire load of ``circuits/modulator.spice`` would
+       silently diverge.
+     - minor
+     - Plain ngspice decks under ``benches/`` (``model_dc_gain.sp``,
+       ``model_comparator.sp``, ``model_step.sp``, ``model_noise.sp``)
+       instantiate the blocks as the modulator does; Python sets their
+       parameters and reads their results.
+     - The ``model`` bench and the model part of the ``modulator`` bench,
+       and the deck tests in ``tests/``.
+   * - 30
+     - The points of a period are set by the breakpoint windows, not by
+       the circuit: each interval costs at least four points, and the
+       events after a clock edge spread over 30 ns at slow_cold.
+     - serious
+     - The clock generator was rebuilt with rppd and MIM delays and a NAND
+       pair, so every event ends within 13 ns of its clock edge at every
+       corner and crossing, and the windows end 15 ns after the edge.
+     - ``points_per_period``, 216 against 200, open with three recorded
+       attempts, and ``iterations_per_period`` (six).
+   * - 31
+     - Breakpoint windows fitted to the edge times of one day: a shorter or
+       slower clock path would move the latch edge out of its window,
+       where 2 ns steps froze the StrongARM before.
+     - serious
+     - ``benches/clock_windows.inc`` places the windows from the edge
+       times that ``clock_timing`` and ``comparator_decision`` measured at
+       the four corners and the four crossings, and ``comparator_decision``
+       reads the window's end from that file.
+     - ``decision_window`` at every corner (the clock generator and the
+       comparator in one run), and ``make crossings``
+       (``doc/crossings.rst``).
+   * - 32
+     - The CPU budget did not add up: the model loop inside each long run,
+       the model bench's planted fault and the short benches were left out.
+     - serious
+     - The README gives CI's CPU-minutes item by item, scaled to 6.5 ms an
+       iteration, against the plan's budgets.
+     - The README's cost table.
+   * - 33
+     - ``--release`` cannot give SIGNOFF PASS while an out-of-reach row
+       stands: such a row leaves the verdict at SIGNOFF OPEN.
+     - serious
+     - ``make test`` runs ``signoff run --release`` on every
+       configuration, and the README gives both verdicts.
+     - This CI run: ``first_integrator`` SIGNOFF PASS, ``modulator``
+       SIGNOFF OPEN with out-of-reach rows alone.
+   * - 34
+     - A time-out of twice a run measured on a fast machine fails on a slow
+       one: 7.3 minutes at 3.1 ms an iteration doubled is 14.7 minutes,
+       and the same run takes 15.3 at 6.5 ms.
+     - serious
+     - Scaled to 6.5 ms an iteration before doubling (case 23).
+     - The comments beside each ``minutes`` in ``signoff/``.

@@ -23,9 +23,18 @@ Change
 
 Result
    1693 iterations a run on average (601 in the operating point) and 2168
-   at most, 5.5 % fewer, and 9.3 s a run on average. No sample's offset
-   moved by more than 1.2e-6 mV. Scaled to 6.5 ms an iteration a run
-   still takes about 14 s, so the 10 s target is missed.
+   at most, 5.5 % fewer, and 9.3 s a run on average and 12.1 s at most in
+   these runs by hand. No sample's offset moved by more than 1.2e-6 mV.
+   With about 5 ms an iteration in that hour, the slowest run scales to
+   about 15 s at 6.5 ms, so the 10 s target is missed by the slowest runs.
+
+In CI
+   In the CI run of commit f2829b7 (8 cores, 5.00 ms an iteration of
+   ``modulator_points`` at slow_cold in the same run) the 80 runs took
+   9.7 minutes of ngspice's own time, 7.2 s a run on average and 9.1 s at
+   most. Scaled to 6.5 ms an iteration that is 9.4 s a run on average and
+   11.8 s at most, and 12.6 minutes for the bench against the plan's 13.
+   The average meets the 10 s target and the slowest runs miss it.
 
 Tried and not adopted
    Source stepping in place of gmin stepping (``gminsteps=0``) took about

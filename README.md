@@ -19,56 +19,57 @@ The first integrator is drawn (`layout/first_integrator.py`, picture by `make pi
 
 ## Status
 
-The first integrator is drawn, and every bench that holds it simulates its extracted layout. The other blocks of the modulator are first cuts on transistors, simulated as schematics with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, and its density meets 0.02 everywhere. The error model meets the 84 dB `sndr` row at every corner (85.38 dB at fast_hot), but not the 90 dB stretch. The decimator matches the model's bit for bit, passes its reset test, and closes the stock flow at slow and fast corners with no routing violation. The datasheet is `doc/datasheet.md`.
+The first integrator is drawn, and every bench that holds it simulates its extracted layout. The other blocks of the modulator are first cuts on transistors, simulated as schematics with estimated wire loads. The whole modulator runs through 200 cycles from reset at every corner and input, its density meets 0.02 everywhere with no wrong decision, and the error model's DC loop, run from the same reset in the same bench, agrees with it within 0.00625 at all twelve points. It takes 79.34 uW at typical, inside the 80 uW stretch. The error model meets the 84 dB `sndr` row at every corner (85.35 dB at fast_hot, from one noise record), but not the 90 dB stretch. The decimator matches the model's bit for bit, passes its reset test, and closes the stock flow at slow and fast corners with no routing violation. The datasheet is `doc/datasheet.md`.
 
-Three rows stay open in `signoff/pending`, so the modulator's sign-off ends in SIGNOFF OPEN. `iterations_per_period` is out of reach: a long run takes about 870 Newton iterations a period against 450, and six recorded attempts show why (`doc/attempts/`). `points_per_period` takes 216 points a period against 200, after the clock generator was rebuilt so that every event after a clock edge ends within 13 ns of it, and three recorded attempts say what is left. `model_agreement` is met at all twelve points in its own run (`make agreement`, `doc/agreement.rst`), but that bench runs outside CI because of its CPU time. The first integrator's own configuration (`signoff/first_integrator.toml`, kind analog) ends in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS.
+`make test` signs off every configuration with `signoff run --release`. In the CI run of commit f2829b7 the first integrator's configuration (`signoff/first_integrator.toml`, kind analog) ended in SIGNOFF PASS: DRC finds nothing, LVS matches, its block-alone step settles at every corner and the planted layout fault is caught by LVS. The modulator's (`signoff/modulator.toml`) ended in SIGNOFF OPEN, not signed off, because two rows stay open in `signoff/pending`, both recorded as out of reach. `iterations_per_period` takes 871 Newton iterations a period against 450, and six recorded attempts show why. `points_per_period` takes 216 points a period against 200, after the clock generator was rebuilt so that every event after a clock edge ends within 13 ns of it, and three recorded attempts say what is left (`doc/attempts/`).
 
 ## Results
 
-Figures from the CI run of commit ffdbcaf (.ci/run on a clean clone, 2 cores, 2026-12-23), verdict OPEN.
+Figures from the CI run of commit f2829b7 (.ci/run on a clean clone, 8 cores, 2026-12-24), verdict OPEN.
 
 | Row | Status | From | Worst value, limit and where |
 |---|---|---|---|
 | density_typical | met | extracted first integrator, other blocks schematic | 0.00625 (at most 0.02) at typical xin=0.5; 3 values from 0 to 0.00625 |
 | density | met | extracted first integrator, other blocks schematic | 0.00625 (at most 0.02) at typical xin=0.5; 12 values from 0 to 0.00625 |
-| power | met | extracted first integrator, other blocks schematic | 79.59531 uW (at most 120) at typical xin=0.0; 3 values from 79.347 to 79.595 |
-| startup | met | extracted first integrator, other blocks schematic | 12.75005 mV (at most 20) at fast_hot; 4 values from 1.0808 to 12.75 |
-| dc_gain | met | extracted | 56.76994 dB (at least 50) at fast_hot; 4 values from 56.77 to 62.5 |
-| phase_margin | met | extracted | 75.7937 deg (at least 60) at fast_hot; 4 values from 75.794 to 79.746 |
-| cm_phase_margin | met | extracted | 89.8381 deg (at least 60) at typical; 4 values from 89.838 to 92.96 |
-| settling | met | extracted | 0.01532053 % (at most 0.1) at fast_hot; 4 values from 0.0078698 to 0.015321 |
-| offset | met | extracted | -2.521629 mV (at least -12, at most 12) at typical, 3sigma of 20 samples; 8 values from -2.5216 to 1.709 |
-| sampling_capacitor | met | extracted | 2.415239 pF (at least 1) at fast_hot; 4 values from 2.4152 to 2.9269 |
-| second_phase_margin | met | extracted first integrator, other blocks schematic | 80.3081 deg (at least 60) at slow_cold; 4 values from 80.308 to 82.951 |
-| second_cm_phase_margin | met | extracted first integrator, other blocks schematic | 76.4543 deg (at least 60) at slow_hot; 4 values from 76.454 to 80.004 |
-| model_agreement | open | not run here | there is no [[bench]] named agreement yet (pending) |
-| sndr | met | model | 85.38 dB (at least 84) at fast_hot; 4 values from 85.38 to 88.09 |
+| power | met | extracted first integrator, other blocks schematic | 79.3427 uW (at most 120) at typical xin=0.0; 3 values from 79.093 to 79.343 |
+| startup | met | extracted first integrator, other blocks schematic | 10.52165 mV (at most 20) at fast_hot; 4 values from 1.2912 to 10.522 |
+| dc_gain | met | extracted | 56.69745 dB (at least 50) at fast_hot; 4 values from 56.697 to 62.494 |
+| phase_margin | met | extracted | 75.8063 deg (at least 60) at fast_hot; 4 values from 75.806 to 79.742 |
+| cm_phase_margin | met | extracted | 90.0468 deg (at least 60) at typical; 4 values from 90.047 to 92.858 |
+| settling | met | extracted | 0.01553075 % (at most 0.1) at slow_hot; 4 values from 0.0071155 to 0.015531 |
+| offset | met | extracted | 1.870092 mV (at least -12, at most 12) at fast_hot, 3sigma of 20 samples; 8 values from -1.7921 to 1.8701 |
+| sampling_capacitor | met | extracted | 2.422843 pF (at least 1) at fast_hot; 4 values from 2.4228 to 2.9346 |
+| second_phase_margin | met | extracted first integrator, other blocks schematic | 80.3086 deg (at least 60) at slow_cold; 4 values from 80.309 to 82.962 |
+| second_cm_phase_margin | met | extracted first integrator, other blocks schematic | 76.5489 deg (at least 60) at slow_hot; 4 values from 76.549 to 80.031 |
+| model_agreement | met | model against extracted first integrator, other blocks schematic | 0.00625 (at most 0.015) at typical xin=0.5; 12 values from 0 to 0.00625 |
+| sndr | met | model | 85.35 dB (at least 84) at fast_hot; 4 values from 85.35 to 88.43 |
 | decimator_match | met | logic | 0 (at most 0) at typical |
 | decimator_reset | met | logic | 0 (at most 0) at typical |
 | decimator_setup_slack | met | logic | 1599.01 ns (at least 0) at typical |
 | decimator_hold_slack | met | logic | 0.0934 ns (at least 0) at typical |
 | decimator_route | met | logic | 0 (at most 0) at typical |
-| clock_gap | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.749 |
-| clock_gap_max | met | schematic | 11.681 ns (at most 30) at slow_hot; 4 values from 6.7 to 11.681 |
-| clock_advance | met | schematic | 6.19 ns (at least 3) at typical; 4 values from 6.19 to 10.85 |
-| clock_advance_max | met | schematic | 10.867 ns (at most 15) at slow_hot; 4 values from 6.202 to 10.867 |
-| select_margin | met | schematic | 11.74 ns (at least 3) at typical; 4 values from 11.74 to 20.676 |
-| latch_lead | met | schematic | 6.298 ns (at least 0) at typical; 4 values from 6.298 to 10.94 |
-| comparator_decision | met | schematic | 2.354 ns (at most 100) at slow_hot; 4 values from 1.262 to 2.354 |
+| clock_gap | met | schematic | 3.499 ns (at least 3) at fast_hot; 4 values from 3.499 to 5.114 |
+| clock_gap_max | met | schematic | 5.174 ns (at most 30) at slow_cold; 4 values from 3.56 to 5.174 |
+| clock_advance | met | schematic | 3.663 ns (at least 3) at fast_hot; 4 values from 3.663 to 4.907 |
+| clock_advance_max | met | schematic | 4.95 ns (at most 15) at slow_hot; 4 values from 3.693 to 4.95 |
+| select_margin | met | schematic | 3.556 ns (at least 3) at fast_hot; 4 values from 3.556 to 5.165 |
+| latch_lead | met | schematic | 3.56 ns (at least 0) at fast_hot; 4 values from 3.56 to 4.987 |
+| comparator_decision | met | schematic | 2.435 ns (at most 100) at slow_hot; 4 values from 1.318 to 2.435 |
 | comparator_sign | met | schematic | 0 (at most 0) at typical; 4 values from 0 to 0 |
-| dc_gain_swing | met | extracted | 54.30625 dB (at least 50) at slow_hot; 4 values from 54.306 to 61.034 |
-| phase1_margin | met | extracted first integrator, other blocks schematic | 75.7937 deg (at least 60) at fast_hot; 4 values from 75.794 to 79.746 |
-| phase1_cm_margin | met | extracted first integrator, other blocks schematic | 96.7039 deg (at least 60) at slow_hot; 4 values from 96.704 to 102.27 |
-| second_phase1_margin | met | extracted first integrator, other blocks schematic | 80.3081 deg (at least 60) at slow_cold; 4 values from 80.308 to 83.033 |
-| second_phase1_cm_margin | met | extracted first integrator, other blocks schematic | 76.4543 deg (at least 60) at slow_hot; 4 values from 76.454 to 80.004 |
-| vcm_buffer_margin | met | extracted first integrator, other blocks schematic | 68.7225 deg (at least 60) at fast_hot; 4 values from 68.722 to 98.273 |
-| points_per_period | met | extracted first integrator, other blocks schematic | 245.5319 (at most 300) at slow_cold |
-| iterations_per_period | open | extracted first integrator, other blocks schematic | 1017.66 (at most 450) at slow_cold (pending) |
+| decision_window | met | schematic | 4.775 ns (at least 2) at slow_hot; 4 values from 4.775 to 8.155 |
+| dc_gain_swing | met | extracted | 54.32236 dB (at least 50) at slow_hot; 4 values from 54.322 to 61.014 |
+| phase1_margin | met | extracted first integrator, other blocks schematic | 75.8063 deg (at least 60) at fast_hot; 4 values from 75.806 to 79.742 |
+| phase1_cm_margin | met | extracted first integrator, other blocks schematic | 96.8537 deg (at least 60) at slow_hot; 4 values from 96.854 to 102.32 |
+| second_phase1_margin | met | extracted first integrator, other blocks schematic | 80.3086 deg (at least 60) at slow_cold; 4 values from 80.309 to 83.03 |
+| second_phase1_cm_margin | met | extracted first integrator, other blocks schematic | 76.5489 deg (at least 60) at slow_hot; 4 values from 76.549 to 80.031 |
+| vcm_buffer_margin | met | extracted first integrator, other blocks schematic | 69.1065 deg (at least 60) at fast_hot; 4 values from 69.106 to 98.388 |
+| points_per_period | open | extracted first integrator, other blocks schematic | 216.1702 (at most 200) at slow_cold (pending) |
+| iterations_per_period | open | extracted first integrator, other blocks schematic | 871.404 (at most 450) at slow_cold (pending) |
 | wrong_decisions | met | extracted first integrator, other blocks schematic | 0 (at most 0) at typical xin=-0.5; 12 values from 0 to 0 |
-| power_stretch | stretch | extracted first integrator, other blocks schematic | met on the schematic: 79.59531 uW (at most 80) at typical xin=0.0; 3 values from 79.347 to 79.595 |
-| sndr_stretch | stretch | model | missed on the schematic: 85.38 dB (at least 90) at fast_hot; 4 values from 85.38 to 88.09, 4 outside |
+| power_stretch | stretch | extracted first integrator, other blocks schematic | met on the schematic: 79.3427 uW (at most 80) at typical xin=0.0; 3 values from 79.093 to 79.343 |
+| sndr_stretch | stretch | model | missed on the schematic: 85.35 dB (at least 90) at fast_hot; 4 values from 85.35 to 88.43, 4 outside |
 
-The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run, and `doc/datasheet.md` holds the same table. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. "extracted" marks the rows judged on the drawn first integrator's extracted netlist. "extracted first integrator, other blocks schematic" marks the rows whose bench holds the drawn first integrator beside blocks that are still schematics with estimated wire loads. "model" marks the error model, whose parameters come from block simulations at the same corner on those netlists, and "logic" the decimator's RTL in Icarus and through the stock flow. "not run here" marks `model_agreement`, whose bench ran outside CI then. From the next run on, `doc/results_table.py` marks that row "model against" the netlists of the `modulator` bench, whose transistor run it is compared with. The three planted faults were caught: `nor_feedback_from_advanced_phase` by `clock_gap` (-0.121 ns at slow_hot), `second_reference_capacitor_half` by `sndr` (-10.27 to 60.82 dB) and `comb_delay_one_bit_short` by `decimator_match` (156 words differ). In the same run `signoff/first_integrator.toml` ended in SIGNOFF PASS, with `block_settling` at most 0.0154 % (slow_hot) and an area of 75,810 um2.
+The table is generated by `doc/results_table.py` from `build/signoff/modulator/report.json` of that run, and `doc/datasheet.md` holds the same table. It keeps the row names and pending marks that the table signoff writes itself (`spec/table.md`) leaves out. "extracted" marks the rows judged on the drawn first integrator's extracted netlist. "extracted first integrator, other blocks schematic" marks the rows whose bench holds the drawn first integrator beside blocks that are still schematics with estimated wire loads. "model" marks the error model, whose parameters come from block simulations at the same corner on those netlists, "model against" the model's DC loop compared with the transistor run of the same `modulator` bench, and "logic" the decimator's RTL in Icarus and through the stock flow. The three planted faults were caught: `nor_feedback_from_advanced_phase` by `clock_gap` (-0.131 ns at fast_hot), `second_reference_capacitor_half` by `sndr` (-7.51 to 60.02 dB) and `comb_delay_one_bit_short` by `decimator_match` (16,973 words differ). In the same run `signoff/first_integrator.toml` ended in SIGNOFF PASS, with `block_settling` at most 0.0154 % (slow_hot) and an area of 75,810 um2.
 
 ## Tools
 
@@ -96,13 +97,26 @@ Two commands do all the set-up.
 | `make test` | draws the layout, then runs `signoff run` whole on every configuration in `signoff/`, then pytest, then prints `signoff/pending`; this is what `.ci/run` calls |
 | `make plots RUN="name"` | draws the datasheet's plots from the run in `build/signoff/modulator` |
 
-`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). The `decimator` bench compares 34,031 words with the model's, from loop streams at ±0.5 and ±0.99 of full scale, runs of ones and zeros, and one run of 8,390,500 ones that takes the first integrator past 2^23. It takes about 47 s of CPU time, 45 s of it that long run, and every register of the RTL one bit short fails it. The `integrator_offset` bench simulates only the input branch of the second integrator and leaves out the comparator, which neither acts on the first integrator's summing node. It takes 5.7 to 8.3 s of CPU time a run against 10.9 to 16.9 s before that change (pairs of runs at typical and slow_cold, extracted first integrator, `doc/design_notes.rst`, section "Offset bench spent its time outside the first integrator"). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
+`make layout` draws `build/gds/first_integrator.gds` with KLayout and writes the schematic that LVS reads (`build/lvs/first_integrator.spice`, the subcircuits inlined without their estimated wire loads). `make picture` redraws `doc/first_integrator_layout.png`. `signoff run signoff/first_integrator.toml -j 2` takes about 25 s (DRC 11 to 16 s, LVS and extraction 3 to 6 s each, the four step runs 17 s). `make points` runs the 20-cycle modulator at slow_cold and prints its time points a period. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its last run. While you work on one block, `signoff sim signoff/modulator.toml BENCH --corner CORNER` runs one bench at one corner. The error model runs as the `model` bench (`doc/model.rst`), and the decimator as the `decimator` and `decimator_flow` benches (`doc/decimator.rst`). The `decimator` bench compares 34,031 words with the model's, from loop streams at ±0.5 and ±0.99 of full scale, runs of ones and zeros, and one run of 8,390,500 ones that takes the first integrator past 2^23. It takes about 47 s of CPU time, 45 s of it that long run, and every register of the RTL one bit short fails it. The `integrator_offset` bench simulates only the input branch of the second integrator and leaves out the comparator, which neither acts on the first integrator's summing node. It took 5.7 to 8.3 s of CPU time a run against 10.9 to 16.9 s before that change (pairs of runs at typical and slow_cold, extracted first integrator, `doc/design_notes.rst`, section "Offset bench spent its time outside the first integrator"), and its operating point now skips ngspice's direct attempt, which failed in every run. In the CI run of commit f2829b7 its 80 runs took 7.2 s a run on average and 9.1 s at most by ngspice's own time, at 5.00 ms an iteration; scaled to 6.5 ms that is 9.4 s on average and 11.8 s at most, so the slowest runs stay above 10 s (`doc/attempts/offset_time-1.rst`). `python3 doc/area.py --drawn 75810` prints the area table of the datasheet.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout and signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`). It fails when any of them ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN while `signoff/pending` holds every open item.
+`.ci/run` installs the Debian packages that it uses, builds the Python environment and calls `make test`, which draws the layout, signs off every configuration in `signoff/` (`first_integrator.toml` and `modulator.toml`) with `signoff run --release`, and runs pytest. It fails when any configuration ends in SIGNOFF FAIL or ERROR, and passes on SIGNOFF OPEN, which `--release` allows only while every open row of `signoff/pending` carries its `out_of_reach` records.
 
-The run of commit ffdbcaf on a clean clone, with an empty HOME and its processes held to 2 cores (`taskset -c 0,1`, so `make test` ran `signoff` with `-j 2`), took 5234 s, which is 87 minutes against the 120 minutes that CI may take on such a machine. Its processes used 169 CPU-minutes (user and system time of `.ci/run` and everything it started). The twelve 200-cycle runs of the modulator took 129 of them, 9.8 to 12.0 minutes of ngspice transient analysis each on one thread. The `model` bench took about a minute a corner, the stock flow of `decimator_flow` 3.5 minutes, and the three planted faults 4 minutes of wall time. The run of commit 8b25c95, which changed only how the agreement bench and the model ran their decks, passed `.ci/run` on a clean clone with 8 cores in 1513 s and 176 CPU-minutes, with the same figures in every row and the same three faults caught. Since then the `modulator` bench also runs the error model's DC loop after each long run. In its run at typical with x = +0.5 (`signoff sim`, commit 5395dfc) that part took 54 s of CPU beside 13.6 minutes of transient analysis, so the twelve long runs of CI gain about 11 CPU-minutes (`doc/agreement.rst`). No CI run has been made with it yet.
+The run of commit f2829b7 on a clean clone, with an empty HOME on 8 cores (`make test` ran `signoff` with `-j 8`), took 2160 s of wall time and 244.1 CPU-minutes (user and system time of `.ci/run` and everything that it started). On the same machine in the same run a Newton iteration of `modulator_points` at slow_cold cost 5.00 ms (108.1 s for 21,604 iterations), so the run scales by 6.5/5.00 = 1.30 to the slowest machine seen, about 47 minutes of wall time on 8 cores there. Item by item, against the plan's budget:
+
+| Item | CPU-minutes in this run | Scaled to 6.5 ms an iteration | Budget |
+|---|---|---|---|
+| 12 long runs of `modulator`, transistor part (203.5 periods each) | 182.2 | 236.9 | 212 at 800 iterations a period |
+| model's DC loop inside each long run | 10.5 | 13.7 | 12 |
+| `model` bench at 4 corners, and again for its planted fault | 5.8 + 4.9 | 13.8 | 24 |
+| `integrator_offset`, 80 runs (ngspice's own time) | 9.7 | 12.6 | 13 at 10 s a run |
+| the rest: stock flow (5.9), `modulator_points`, the short benches, the other two faults, layout, DRC, LVS, pytest, set-up | 31.1 | 40.4 | 30 |
+| total | 244.1 | 317.3 | about 290 |
+
+Three items and the total miss their budgets, and `doc/attempts/ci_cost-1.rst` says what they reached and why: the long runs took 853 Newton iterations a period on average (799 to 898 by run) against the 800 budgeted, the model's part took 43 to 63 s of CPU a run against a minute scaled, and the short benches at four corners cost more than the plan allowed for. The slowest long run (slow_cold, x = 0) took 979.7 s of CPU in its transistor part and 62.7 s in its model part, 22.6 minutes scaled, against its time-out of 50 minutes. No run was made on 2 cores: by its CPU time CI would take at least 122 minutes on two cores of this machine and 159 on two of the slowest machine seen, over the 120 minutes allowed; the plan records that two slow cores cannot carry the specification's twelve 200-cycle runs of this circuit.
+
+Every bench's time-out (`minutes` in `signoff/*.toml`) is twice its slowest measured run scaled to 6.5 ms an iteration, and the comment beside it names that run and its scaling.
 
 ## Benches that no row uses
 
