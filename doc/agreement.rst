@@ -94,12 +94,13 @@ Cost and time-out
 A 200-cycle run takes 800 to 900 Newton iterations a period over 203.5
 periods, and its CPU time goes with the iterations, which do not depend on the
 machine. The bench's ``minutes`` is therefore set from the slowest measured
-run, scaled to 6.5 ms an iteration (the slowest machine seen) and doubled. It
-was set at 50 from a run at slow_cold (commit 5395dfc) that took 862 s of
-ngspice at 4.04 ms an iteration and 54 s in its model part. In the CI run
-below the slowest run, slow_cold at x = 0, took 979.7 s and 62.7 s at
-5.00 ms an iteration of ``modulator_points``, which is 22.6 minutes scaled,
-so the 50 minutes still hold twice it. The model part adds about a
+run, scaled to 6.5 ms an iteration (the slowest machine seen) and doubled. In
+the CI run below the slowest run, slow_cold at x = 0, took 979.7 s and
+62.7 s at 5.00 ms an iteration of ``modulator_points``, which is 22.6
+minutes scaled. In the CI run of commit 83f16a2, which changed only
+documents and the reasons in ``signoff/pending``, the slowest, slow_hot at
+x = -0.5, took 990.2 s and 47.3 s at 4.41 ms an iteration, 25.5 minutes
+scaled, so the time-out is 51 minutes. The model part adds about a
 sixteenth to a run.
 
 Results

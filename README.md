@@ -114,7 +114,7 @@ The run of commit f2829b7 on a clean clone, with an empty HOME on 8 cores (`make
 | the rest: stock flow (5.9), `modulator_points`, the short benches, the other two faults, layout, DRC, LVS, pytest, set-up | 31.1 | 40.4 | 30 |
 | total | 244.1 | 317.3 | about 290 |
 
-Three items and the total miss their budgets, and `doc/attempts/ci_cost-1.rst` says what they reached and why: the long runs took 853 Newton iterations a period on average (799 to 898 by run) against the 800 budgeted, the model's part took 43 to 63 s of CPU a run against a minute scaled, and the short benches at four corners cost more than the plan allowed for. The slowest long run (slow_cold, x = 0) took 979.7 s of CPU in its transistor part and 62.7 s in its model part, 22.6 minutes scaled, against its time-out of 50 minutes. No run was made on 2 cores: by its CPU time CI would take at least 122 minutes on two cores of this machine and 159 on two of the slowest machine seen, over the 120 minutes allowed; the plan records that two slow cores cannot carry the specification's twelve 200-cycle runs of this circuit.
+Three items and the total miss their budgets, and `doc/attempts/ci_cost-1.rst` says what they reached and why: the long runs took 853 Newton iterations a period on average (799 to 898 by run) against the 800 budgeted, the model's part took 43 to 63 s of CPU a run against a minute scaled, and the short benches at four corners cost more than the plan allowed for. The slowest long run (slow_cold, x = 0) took 979.7 s of CPU in its transistor part and 62.7 s in its model part, 22.6 minutes scaled. The CI run of commit 83f16a2, which changed only documents and the reasons in `signoff/pending`, gave the same verdicts and every row the same figure, in 2092 s of wall time and 233.9 CPU-minutes at 4.41 ms an iteration. Its slowest long run (slow_hot, x = -0.5) took 990.2 s and 47.3 s, 25.5 minutes scaled, which set the bench's time-out at 51 minutes. No run was made on 2 cores: by its CPU time CI would take at least 122 minutes on two cores of this machine and 159 on two of the slowest machine seen, over the 120 minutes allowed; the plan records that two slow cores cannot carry the specification's twelve 200-cycle runs of this circuit.
 
 Every bench's time-out (`minutes` in `signoff/*.toml`) is twice its slowest measured run scaled to 6.5 ms an iteration, and the comment beside it names that run and its scaling.
 
