@@ -856,11 +856,11 @@ Time constant fit took the next clock edge
 OTA 1/f noise is over its budget line
    Referred to the summing node, the first OTA's 1/f noise from 7.6 Hz to
    1 kHz is 0.8e-10 to 1.6e-10 V² at the four corners (model runs, extracted
-   first integrator), against a budget line of 3.6e-11 V². The ``sndr`` row is
-   still met with 1.4 to 4.1 dB to spare, but the margin line of the budget is
-   used up. Larger input devices (about 100 um² for each NMOS and 140 um² for
-   each PMOS branch instead of 48 and 68) are expected to bring it toward its
-   line, since 1/f noise falls with gate area. This has not been simulated.
+   first integrator), against a budget line of 3.6e-11 V². Over several noise
+   records the ``sndr`` row is missed at fast_hot and slow_hot. Larger input
+   devices (about 100 um² for each NMOS and 140 um² for each PMOS branch
+   instead of 48 and 68) are expected to bring it toward its line, since 1/f
+   noise falls with gate area. This has not been simulated.
 
 A note of ngspice cut a printed figure
    The ``model`` bench at fast_hot stopped with "no value printed for

@@ -253,7 +253,8 @@ command.
      - 74
      - 81
 
-Every corner meets the 84 dB row. None reaches the 90 dB stretch. The OTA's
+Each corner's single record meets the 84 dB row, but over several records
+fast_hot and slow_hot fall below it. None reaches the 90 dB stretch. The OTA's
 1/f noise is the largest term at every corner, and it is two to four times
 its budget line of 3.6e-11 V² (see the design notes).
 
